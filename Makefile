@@ -1,0 +1,42 @@
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup sim check test signoff build tables resistors clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+sim: setup
+	signoff sim signoff/nelda_ref.toml main --corner tt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+build: setup
+	$(PYTHON) -m nelda.gmid --folder build/gmid --out build/tables > /dev/null
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff
+
+tables: setup
+	$(PYTHON) -m nelda.gmid
+
+resistors: setup
+	$(PYTHON) -m nelda.resistors
+
+clean:
+	rm -rf build/signoff build/run

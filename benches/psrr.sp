@@ -1,0 +1,53 @@
+nelda-ref supply rejection at the buffer output
+
+.include cells/nelda_ref.spice
+.include benches/sar_dac.spice
+
+* supply and pins, ac on the supply behind its 10 ohm
+vsup vsup 0 dc {vdd} ac 1
+rsup vsup vdd 10
+ven ens 0 {vdd}
+ren ens en 1k
+vrange rgs 0 {range*vdd}
+rrange rgs range 1k
+.param range=1
+
+xdut vdd 0 en range vref nelda_ref
+
+* bench sar dac, idle with its top plate sampled
+vin vins 0 0.45
+rin vins vin 1k
+vsmp smp 0 1
+xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
+
+.nodeset v(xdut.xcore.vbn)=0.5 v(xdut.xcore.vbp)={vdd-1.15} v(xdut.vg)=0.52 v(xdut.xcore.xctat.na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} v(xdut.xcore.xptat.vnc)=0.85 v(xdut.vcore)=0.45 v(vref)=0.9
+
+.control
+set num_threads=1
+
+* core check
+op
+let core_vr1_mv = v(xdut.xcore.xptat.sr1)*1000
+let core_vcore_mv = v(xdut.vcore)*1000
+echo "core_vr1_mv = $&core_vr1_mv"
+if (core_vr1_mv lt 42) | (core_vr1_mv gt 108) | (core_vcore_mv lt 225) | (core_vcore_mv gt 900)
+  echo "Error: the core is off or on a false operating point"
+end
+
+ac dec 10 1 10meg
+let rej = -db(v(vref)/v(vdd))
+let rej_core = -db(v(xdut.vcore)/v(vdd))
+meas ac psrr_dc_db find rej at=1
+meas ac psrr_100k_db find rej at=100k
+meas ac psrr_core_dc_db find rej_core at=1
+
+* 0.6 V range
+alterparam range=0
+reset
+op
+ac dec 10 1 10meg
+let rej_lo = -db(v(vref)/v(vdd))
+meas ac psrr_dc_lo_db find rej_lo at=1
+meas ac psrr_100k_lo_db find rej_lo at=100k
+.endc
+.end

@@ -1,0 +1,41 @@
+nelda_ref settling after 1 us and 10 us supply ramps
+
+.include cells/nelda_ref.spice
+.include benches/sar_dac.spice
+
+* two copies, one for each ramp
+vsup1 vsup1 0 pwl(0 0 1u {vdd})
+rsup1 vsup1 vdd1 10
+ven1 ensrc1 0 pwl(0 0 1u {vdd})
+ren1 ensrc1 en1 1k
+vrange1 rangesrc1 0 pwl(0 0 1u {vdd})
+rrange1 rangesrc1 range1 1k
+xdut1 vdd1 0 en1 range1 vref1 nelda_ref
+
+vsup2 vsup2 0 pwl(0 0 10u {vdd})
+rsup2 vsup2 vdd2 10
+ven2 ensrc2 0 pwl(0 0 10u {vdd})
+ren2 ensrc2 en2 1k
+vrange2 rangesrc2 0 pwl(0 0 10u {vdd})
+rrange2 rangesrc2 range2 1k
+xdut2 vdd2 0 en2 range2 vref2 nelda_ref
+
+* idle dacs
+vin vinsrc 0 0.45
+rin vinsrc vin 1k
+vsmp smp 0 1
+xdac1 vref1 0 vin smp 0 0 0 0 0 0 sar_dac
+xdac2 vref2 0 vin smp 0 0 0 0 0 0 sar_dac
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vref1 vref2
+tran 20n 151u
+let vref_1us = v(vref1)
+let vref_10us = v(vref2)
+wrdata ramp.txt vref_1us vref_10us
+.endc
+
+.end

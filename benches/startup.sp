@@ -1,0 +1,48 @@
+nelda-ref start-up from the enable edge and after a 1 ms supply ramp
+
+.include cells/nelda_ref.spice
+.include benches/sar_dac.spice
+
+* first run: supply steady, enable rises at 20 us; second run: supply and enable ramp over 1 ms
+.param vstart={vdd} ramp=1n enable=20u
+vsup vsup 0 pwl(0 {vstart} 1n {vstart} {ramp} {vdd})
+rsup vsup vdd 10
+ven ens 0 pwl(0 0 {enable} 0 {enable+1n} {vdd})
+ren ens en 1k
+vrange rgs 0 pwl(0 {vstart} 1n {vstart} {ramp} {vdd})
+rrange rgs range 1k
+
+xdut vdd 0 en range vref nelda_ref
+
+* bench sar dac, idle with its top plate sampled
+vin vins 0 0.45
+rin vins vin 1k
+vsmp smp 0 1
+xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vref) @m.xdut.xcore.xstart.xmk.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xptat.xm1.msky130_fd_pr__nfet_01v8[id]
+
+tran 20n 170u
+let kick = abs(@m.xdut.xcore.xstart.xmk.msky130_fd_pr__pfet_01v8[id])
+let core = abs(@m.xdut.xcore.xptat.xm1.msky130_fd_pr__nfet_01v8[id])
+meas tran kick_at find kick at=60u
+meas tran core_at find core at=60u
+let kick_na = kick_at*1e9
+let kick_pct = kick_at/core_at*100
+echo "kick_na = $&kick_na"
+echo "kick_pct = $&kick_pct"
+wrdata startup_en.txt v(vref)
+
+alterparam vstart=0
+alterparam ramp=1m
+alterparam enable=0
+reset
+save v(vref)
+tran 100n 1.15m
+wrdata startup_slow.txt v(vref)
+.endc
+.end
