@@ -10,7 +10,7 @@ xoffa NA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 xm5 D5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm5c NA VBPC D5 VDD sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* m6 sets the ctat voltage, weak inversion, 20 um2 for about 0.8 mV of vt mismatch
+* m6 sets the ctat voltage, weak inversion (gm/ID 23), 20 um2 for about 0.8 mV of vt mismatch
 xm6 NA VG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * m7 inverting second stage into the pmos diode

@@ -7,7 +7,7 @@ xoffp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 xoffc VBPC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xoffn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* m1 diode, one unit; weak inversion at 2 uA (IC about 0.2)
+* m1 diode, one unit in weak inversion (gm/ID 23 at 2.3 uA in the nfet table)
 xm1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 as=2.9 ad=2.9 ps=21.16 pd=21.16
 
 * m2, eight units repeated so that each draws its own mismatch
@@ -39,7 +39,8 @@ xr1_4 R1_3 R1_4 sky130_fd_pr__res_generic_po w=2 l=195
 xr1_5 R1_4 R1_5 sky130_fd_pr__res_generic_po w=2 l=195
 xr1_6 R1_5 VSS sky130_fd_pr__res_generic_po w=2 l=195
 
-* pmos mirror unit, 160 um2 because the mirror errors dominate the output mismatch
+* pmos mirror unit, 160 um2 at gm/ID 10.5 (pfet table, L = 8) because the mirror errors dominate the output mismatch
+* cascodes at gm/ID 17 sit 0.19 V below the unit's vsg, so the bias below keeps the unit saturated
 xm3 D3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm3c VBP VBPC D3 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm4 D4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
