@@ -83,5 +83,5 @@ The plan was read against the specification by reviewers who had no part in it, 
      - The kick flows into VBN, so an NMOS pull-down mirrored from VBN carries the kick too, and at fast process, -40 C and 1.98 V the kick may never release.
      - medium
      - The pull-down of the sense node mirrors a local NMOS diode fed by a VBP copy, so the kick is on neither side of the comparison.
-     - row startup_fast_cold (bench startup at ff, -40 C, both supply ends)
+     - row startup_fast_cold (bench startup at ff, -40 C, 1.98 V)
      - 14.7 us from the enable edge, core current 2.28 uA (tt value 2.34 uA), kick 1.6e-14 % of it
