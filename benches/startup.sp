@@ -24,17 +24,13 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) @m.xdut.xcore.xstart.xmk.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xptat.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(vref) v(xdut.xcore.xptat.sr1)
 
+* core current from the drop across r1, which holds on the extracted core
 tran 20n 170u
-let kick = abs(@m.xdut.xcore.xstart.xmk.msky130_fd_pr__pfet_01v8[id])
-let core = abs(@m.xdut.xcore.xptat.xm1.msky130_fd_pr__nfet_01v8[id])
-meas tran kick_at find kick at=60u
-meas tran core_at find core at=60u
-let kick_na = kick_at*1e9
-let kick_pct = kick_at/core_at*100
-echo "kick_na = $&kick_na"
-echo "kick_pct = $&kick_pct"
+meas tran vr1_at find v(xdut.xcore.xptat.sr1) at=60u
+let vr1_mv = vr1_at*1000
+echo "vr1_mv = $&vr1_mv"
 wrdata startup_en.txt v(vref)
 
 alterparam vstart=0

@@ -23,9 +23,10 @@ xm2h D2 VBN SR1 VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 as=2.9 ad=2.9 ps=21.16
 * m2 cascode holds the vds of m2 against the supply, because its dibl alone moved iptat by 9 %/V
 xm2cas VBP VNC D2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=2.9 ad=2.9 ps=21.16 pd=21.16
 
-* cascode gate, a ptat copy into a long diode, plus a weak always-on pull-up (four long devices in series, about 0.1 uA) so that m2cas conducts before the core runs
+* cascode gate, a ptat copy into a long diode, plus a weak pull-up (four long devices in series, about 0.1 uA) so that m2cas conducts before the core runs.
+* the first device takes ENB, so the pull-up draws nothing while disabled
 xmnp VNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmnl1 NL1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnl1 NL1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmnl2 NL2 VSS NL1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmnl3 NL3 VSS NL2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmnl4 VNC VSS NL3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -69,7 +70,4 @@ xrb_16 RB_15 VBPC VSS sky130_fd_pr__res_high_po_0p35 l=6.75
 * ibp, 1 uA ptat bias for the amplifier
 xmib IBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
 
-* wire load estimates
-cw1 VBP VSS 20f
-cw2 VBN VSS 20f
 .ends nelda_ptat

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, working concrete cases by hand from the kit's model cards. A second reading of the plan added two cases (R2-1 and R2-2). Each case below held for the plan as it was read. The last column gives what the covering run prints now, from the schematic, in the whole ``signoff run signoff/nelda_ref.toml`` at tt, ss_cold and ff_hot (wall time 84 s on 8 cores), unless it says otherwise.
+The plan was read against the specification, and concrete cases were worked through it by calculation from the kit's model cards. Nothing was simulated in that reading. A second reading of the plan added two cases (R2-1 and R2-2). Each case below held for the plan as it was read. The last column gives what the covering run prints now, from the schematic, in the whole ``signoff run signoff/nelda_ref.toml`` at tt, ss_cold and ff_hot (wall time 84 s on 8 cores), unless it says otherwise.
 
 .. list-table::
    :header-rows: 1

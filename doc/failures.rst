@@ -36,9 +36,46 @@ The first 30-sample mismatch run gave a sigma of 12.7 mV at VREF, with 5.4 mV at
 Buffer loop gain with the planned divider
 -----------------------------------------
 
-With four 45 kohm divider units the divider is the only load of the output stage, and the loop gain stays near 33 dB whatever the transistors do. The divider units were raised to 1 Mohm each, with a 0.8 pF MIM across the top unit to cancel the pole of the tap resistance into the input pair.
+With four 45 kohm divider units the divider is the only load of the output stage, and the loop gain stays near 33 dB whatever the transistors do. The divider was raised to 1 Mohm in all, four units of 250 kohm, with an equal MIM of about 0.8 pF (20 x 20 um) across every unit. The capacitive ratio then equals the resistive one, so the tap resistance into the input pair adds no pole.
 
 Buffer output resistance under the DAC load
 -------------------------------------------
 
 The first-cut buffer had a closed-loop output resistance of about 4.4 kohm, so the 1.4 uA that the SAR DAC draws on average sagged VREF by 6.1 mV at tt, and the dac bench read 4.9 to 10.7 mV against the 2 mV limit. The per-step droop on the decoupling capacitor is only about 0.45 mV, and the plan had counted only that.
+
+R2 and R3 on two unit lengths
+-----------------------------
+
+R2 was 29 units of 32.14 um and R3 eight units of 33.9 um, both 1.41 um high-po poly, so the two could not be interdigitated on one unit. The resistor run (``python -m nelda.resistors``, which now includes res_high_po_1p41) gives 324.7 ohm/sq and 277.9 ohm for the two contact heads at tt. With the heads counted, one unit of 30 um (7.19 kohm) serves both: R2 is 31 units (222.8 kohm against 222.7) and R3 nine units (64.7 kohm against 64.7), and R3/R2 is 0.2903 against 0.2904 before.
+
+Pull-up of VNC on while disabled
+--------------------------------
+
+With EN held low the IP drew 135 nA at tt, because the weak pull-up of VNC in nelda_ptat (four long PMOS in series) had its gates on VSS. The first device of the chain now takes ENB, so the chain conducts only while the IP is enabled, and the start-up is unchanged.
+
+CTAT second stage in triode at ss_cold
+--------------------------------------
+
+PSRR at 100 kHz was 22.4 dB at ss_cold (37.2 dB at tt, 40.1 dB at ff_hot), against the 25 dB of the stretch row. An AC run of the whole reference put the loss in the core: VCORE rejected the supply by 28.5 dB at 100 kHz and VX by 25 dB, while VBP and V(R1) stayed at 50 dB or more. With the CTAT loop opened at VG, VX moved by -13.4 dB of the supply even at DC, and the source of M7 by -24 dB, so M7's drain current followed the supply. At ss_cold M7 had only 69 mV of VDS (VCP at 0.32 V, its source at 0.25 V across R7), which is triode for a 1 um device.
+
+The drop across R7 is the CTAT current through M7 over the loop transconductance, so it cannot be lowered without raising the loop gain. M8 was made half a unit, which halves the current in M7 and R7 and doubles the loop gain, and the capacitor at NA was raised from 25 pF to 55 pF (15 MOS capacitors of 20 x 20 um under the 5 pF MIM) to bring the crossover back to 220 to 265 kHz.
+
+Three versions were run at the three corners in scratch copies of the cells (``signoff sim`` of psrr and stab_ctat):
+
+.. list-table::
+   :header-rows: 1
+
+   * - version
+     - psrr_100k (dB) tt, ss_cold, ff_hot
+     - pm_ctat (deg) tt, ss_cold, ff_hot
+   * - first circuit, M8 one unit, 25 pF
+     - 37.2, 22.4, 40.1
+     - 70.4 to 74.2
+   * - M8 half a unit, 45 pF
+     - 37.3, 32.9, 41.9
+     - 62.7, 64.5, 60.9
+   * - M8 half a unit, 55 pF (now in the netlist)
+     - 36.4, 31.9, 41.3
+     - 66.8, 68.4, 65.1
+
+A capacitor of 5 to 20 pF from VBP to VDD gained 0.3 dB, and one from VCP to VDD lost 0.6 dB, so neither was kept. A longer M7 (40/2 um) changed nothing once it was saturated. The slower CTAT loop costs start-up time: startup_en at ss_cold and 1.62 V rose from 23.5 to 31.4 us and ramp_10us from 32.6 to 40.2 us, both still inside 50 us.

@@ -10,6 +10,7 @@ RESISTORS = {
     "res_high_po": {"cell": "sky130_fd_pr__res_high_po_0p35", "width": 0.35, "body": True},
     "res_generic_po": {"cell": "sky130_fd_pr__res_generic_po", "width": 1.0, "body": False},
     "res_xhigh_po": {"cell": "sky130_fd_pr__res_xhigh_po_0p35", "width": 0.35, "body": True},
+    "res_high_po_1p41": {"cell": "sky130_fd_pr__res_high_po_1p41", "width": 1.41, "body": True},
 }
 PAIR_TYPES = ("res_high_po", "res_generic_po")
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -206,14 +207,14 @@ def print_tables(results, vgs_runs, rows):
         for corner in CORNERS:
             fit = results[(kind, corner)]
             spread = (fit["r_ohm"] / nominal - 1) * 100
-            print(f"{kind:<15} {corner:<8} {fit['r_ohm']:10.1f} {fit['tc1']:10.3e} {fit['tc2']:10.3e} "
+            print(f"{kind:<16} {corner:<8} {fit['r_ohm']:10.1f} {fit['tc1']:10.3e} {fit['tc2']:10.3e} "
                   f"{fit['sheet']:8.1f} {fit['end']:8.1f} {spread:+6.1f}% {fit['iterations']:>5}")
 
     print(f"\ncurrent-forced check at {FORCED_CURRENT * 1e6:g} uA, R(27) and tc1")
     for kind in RESISTORS:
         for corner in CORNERS:
             fit = results[(kind, corner)]
-            print(f"{kind:<15} {corner:<8} {fit['forced_ohm']:10.1f} {fit['forced_tc1']:10.3e}")
+            print(f"{kind:<16} {corner:<8} {fit['forced_ohm']:10.1f} {fit['forced_tc1']:10.3e}")
 
     print(f"\nVGS6, nfet_01v8 W = {M6_WIDTH:g} um, L = {M6_LENGTH:g} um, {M6_CURRENT * 1e6:g} uA fixed")
     for corner in CORNERS:
