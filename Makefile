@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim check test signoff build tables resistors clean
+.PHONY: setup sim check test signoff build layout plots tables resistors crossings clean
 
 setup: $(VENV)/.done
 
@@ -13,14 +13,20 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: setup
+sim: layout
 	signoff sim signoff/nelda_ref.toml main --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-build: setup
+build: layout
 	$(PYTHON) -m nelda.gmid --folder build/gmid --out build/tables > /dev/null
+
+layout: setup
+	$(PYTHON) layout/nelda_core.py
+
+plots: layout
+	$(PYTHON) layout/plot.py
 
 signoff: build
 	@for config in $(CONFIGS); do \
@@ -37,6 +43,9 @@ tables: setup
 
 resistors: setup
 	$(PYTHON) -m nelda.resistors
+
+crossings: setup
+	$(PYTHON) -m nelda.crossings
 
 clean:
 	rm -rf build/signoff build/run

@@ -24,9 +24,15 @@ set num_threads=1
 tran 20n 100u
 meas tran vref_avg avg v(vref) from=95u to=100u
 meas tran vcore_avg avg v(xdut.vcore) from=95u to=100u
+* Nets inside the drawn core go by their names in its flat extraction (xdut.xcore.xptat_sr1 for sr1 of
+* xptat): signoff maps schematic probe names only through listed cells, and nelda_ref is left unlisted so
+* that the core's layout stays in use. Under --schematic these probes do not resolve and the run fails.
+meas tran vr1_avg avg v(xdut.xcore.xptat_sr1) from=95u to=100u
 let vref_mv = vref_avg*1000
 let vcore_mv = vcore_avg*1000
+let vr1_mv = vr1_avg*1000
 echo "vref_mv = $&vref_mv"
 echo "vcore_mv = $&vcore_mv"
+echo "vr1_mv = $&vr1_mv"
 .endc
 .end

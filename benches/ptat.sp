@@ -9,7 +9,7 @@ rsup vsup vdd 10
 ven ens 0 pwl(0 0 10u {vdd})
 ren ens en 1k
 
-xstart vdd 0 en vbp vbn nelda_startup
+xstart vdd 0 en vbp vbpc vbn nelda_startup
 xptat vdd 0 en vbp vbpc vbn ibp nelda_ptat
 
 * the amplifier's bias diode as the load of ibp

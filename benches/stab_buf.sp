@@ -29,59 +29,68 @@ xhi VSUP RGHI VREFHI FBHI stab_copy vinj=0 iinj=1
 xlv VSUP 0 VREFLV FBLV stab_copy vinj=1 iinj=0
 xli VSUP 0 VREFLI FBLI stab_copy vinj=0 iinj=1
 
+* node sets as in the other operating-point benches, by the flat names of the extracted core
+.nodeset v(xhv.xcore.vbn)=0.5 v(xhv.xcore.vbp)={vdd-1.15} v(xhv.vg)=0.52 v(xhv.xcore.xctat_na)=0.9 v(xhv.xcore.vcp)={vdd-1.15} v(xhv.xcore.vbpc)={vdd-1.3} v(xhv.xcore.xptat_vnc)=0.85 v(xhv.vcore)=0.45 v(vrefhv)=0.9
+.nodeset v(xhi.xcore.vbn)=0.5 v(xhi.xcore.vbp)={vdd-1.15} v(xhi.vg)=0.52 v(xhi.xcore.xctat_na)=0.9 v(xhi.xcore.vcp)={vdd-1.15} v(xhi.xcore.vbpc)={vdd-1.3} v(xhi.xcore.xptat_vnc)=0.85 v(xhi.vcore)=0.45 v(vrefhi)=0.9
+.nodeset v(xlv.xcore.vbn)=0.5 v(xlv.xcore.vbp)={vdd-1.15} v(xlv.vg)=0.52 v(xlv.xcore.xctat_na)=0.9 v(xlv.xcore.vcp)={vdd-1.15} v(xlv.xcore.vbpc)={vdd-1.3} v(xlv.xcore.xptat_vnc)=0.85 v(xlv.vcore)=0.45 v(vreflv)=0.6
+.nodeset v(xli.xcore.vbn)=0.5 v(xli.xcore.vbp)={vdd-1.15} v(xli.vg)=0.52 v(xli.xcore.xctat_na)=0.9 v(xli.xcore.vcp)={vdd-1.15} v(xli.xcore.vbpc)={vdd-1.3} v(xli.xcore.xptat_vnc)=0.85 v(xli.vcore)=0.45 v(vrefli)=0.6
+
 .control
 set num_threads=1
 
 * core check, every copy
+* The core is simulated from its extraction, and signoff maps schematic probe names only below a top-level
+* instance, not below stab_copy, so v(r1) is probed by its flat name (xcore.xptat_sr1). Under --schematic
+* these probes do not resolve and the run fails.
 op
 set core_ok = 1
 foreach copy xhv xhi xlv xli
   let vcore_mv = v({$copy}.vcore)*1000
-  let vr1_mv = v({$copy}.xcore.xptat.sr1)*1000
+  let vr1_mv = v({$copy}.xcore.xptat_sr1)*1000
   echo "core of $copy: vcore $&vcore_mv mV, v(r1) $&vr1_mv mV"
   if (vcore_mv le 225) | (vcore_mv ge 900) | (vr1_mv le 42) | (vr1_mv ge 108)
     set core_ok = 0
   end
 end
 let vcore_mv = v(xhv.vcore)*1000
-let vr1_mv = v(xhv.xcore.xptat.sr1)*1000
+let vr1_mv = v(xhv.xcore.xptat_sr1)*1000
 echo "vcore_mv = $&vcore_mv"
 echo "vr1_mv = $&vr1_mv"
 
 ac dec 20 1 100meg
 
-* loop gains
-let thi = -1/(1-1/(2*(i(v.xhv.vprobe)*v(fbhi)-v(fbhv)*i(v.xhi.vprobe))+v(fbhv)+i(v.xhi.vprobe)))
-let tlo = -1/(1-1/(2*(i(v.xlv.vprobe)*v(fbli)-v(fblv)*i(v.xli.vprobe))+v(fblv)+i(v.xli.vprobe)))
-let thi_db = db(thi)
-let tlo_db = db(tlo)
-let thi_ph = 180+cph(thi)*180/pi
-let tlo_ph = 180+cph(tlo)*180/pi
-meas ac ugf_hi when thi_db=0
-meas ac ugf_lo when tlo_db=0
-meas ac pm_hi find thi_ph when thi_db=0
-meas ac pm_lo find tlo_ph when tlo_db=0
-let loop_dc_hi_db = thi_db[0]
-let loop_dc_lo_db = tlo_db[0]
-let ugf_hi_khz = ugf_hi/1000
-let ugf_lo_khz = ugf_lo/1000
-echo "loop_dc_hi_db = $&loop_dc_hi_db"
-echo "loop_dc_lo_db = $&loop_dc_lo_db"
-echo "ugf_hi_khz = $&ugf_hi_khz"
-echo "ugf_lo_khz = $&ugf_lo_khz"
-echo "pm_hi_deg = $&pm_hi"
-echo "pm_lo_deg = $&pm_lo"
-
-* a dead core gives a loop gain on a false operating point, so print no margin then
+* a dead core gives a loop gain on a false operating point, so print no figure then
 if $core_ok = 1
+  let thi = -1/(1-1/(2*(i(v.xhv.vprobe)*v(fbhi)-v(fbhv)*i(v.xhi.vprobe))+v(fbhv)+i(v.xhi.vprobe)))
+  let tlo = -1/(1-1/(2*(i(v.xlv.vprobe)*v(fbli)-v(fblv)*i(v.xli.vprobe))+v(fblv)+i(v.xli.vprobe)))
+  let thi_db = db(thi)
+  let tlo_db = db(tlo)
+  let thi_ph = 180+cph(thi)*180/pi
+  let tlo_ph = 180+cph(tlo)*180/pi
+  meas ac ugf_hi when thi_db=0
+  meas ac ugf_lo when tlo_db=0
+  meas ac pm_hi find thi_ph when thi_db=0
+  meas ac pm_lo find tlo_ph when tlo_db=0
+  let loop_dc_hi_db = thi_db[0]
+  let loop_dc_lo_db = tlo_db[0]
+  let ugf_hi_khz = ugf_hi/1000
+  let ugf_lo_khz = ugf_lo/1000
   let pm_deg = pm_hi
   if pm_lo lt pm_hi
     let pm_deg = pm_lo
   end
+  echo "loop_dc_hi_db = $&loop_dc_hi_db"
+  echo "loop_dc_lo_db = $&loop_dc_lo_db"
+  echo "ugf_hi_khz = $&ugf_hi_khz"
+  echo "ugf_lo_khz = $&ugf_lo_khz"
+  echo "pm_hi_deg = $&pm_hi"
+  echo "pm_lo_deg = $&pm_lo"
   echo "pm_deg = $&pm_deg"
 else
   echo "core check failed: vcore_mv or vr1_mv out of range in a copy"
-  echo "pm_deg = failed"
+  foreach name ugf_hi ugf_lo pm_hi pm_lo loop_dc_hi_db loop_dc_lo_db ugf_hi_khz ugf_lo_khz pm_hi_deg pm_lo_deg pm_deg
+    echo "$name = failed"
+  end
 end
 .endc
 

@@ -37,29 +37,49 @@ iprobe 0 vx dc 0 ac {iinj}
 .control
 set num_threads=1
 
-* core check
+* voltage injection
 op
 let core_vr1_mv = v(xcore.xptat.sr1)*1000
 let core_vcore_mv = v(vcore)*1000
 echo "core_vr1_mv = $&core_vr1_mv"
+echo "core_vcore_mv = $&core_vcore_mv"
+set core_ok = 1
 if (core_vr1_mv lt 42) | (core_vr1_mv gt 108) | (core_vcore_mv lt 225) | (core_vcore_mv gt 900)
-  echo "Error: the core is off or on a false operating point"
+  set core_ok = 0
 end
-
 ac dec 20 10 100meg
+
+* current injection
 alterparam vinj=0
 alterparam iinj=1
 reset
+op
+let core_vr1_i_mv = v(xcore.xptat.sr1)*1000
+let core_vcore_i_mv = v(vcore)*1000
+echo "core_vr1_i_mv = $&core_vr1_i_mv"
+echo "core_vcore_i_mv = $&core_vcore_i_mv"
+if (core_vr1_i_mv lt 42) | (core_vr1_i_mv gt 108) | (core_vcore_i_mv lt 225) | (core_vcore_i_mv gt 900)
+  set core_ok = 0
+end
 ac dec 20 10 100meg
 
-let loop = -1/(1-1/(2*(ac1.i(vprobe)*ac2.v(vx)-ac1.v(vx)*ac2.i(vprobe))+ac1.v(vx)+ac2.i(vprobe)))
-let loop_db = db(loop)
-let loop_ph = 180+cph(loop)*180/pi
-meas ac ugf when loop_db=0
-meas ac pm_deg find loop_ph when loop_db=0
-let loop_dc_db = loop_db[0]
-let ugf_khz = ugf/1000
-echo "loop_dc_db = $&loop_dc_db"
-echo "ugf_khz = $&ugf_khz"
+* each ac run solves the operating point again from the same node sets, as the op before it
+if $core_ok = 1
+  let loop = -1/(1-1/(2*(ac1.i(vprobe)*ac2.v(vx)-ac1.v(vx)*ac2.i(vprobe))+ac1.v(vx)+ac2.i(vprobe)))
+  let loop_db = db(loop)
+  let loop_ph = 180+cph(loop)*180/pi
+  meas ac ugf when loop_db=0
+  meas ac pm_deg find loop_ph when loop_db=0
+  let loop_dc_db = loop_db[0]
+  let ugf_khz = ugf/1000
+  echo "loop_dc_db = $&loop_dc_db"
+  echo "ugf_khz = $&ugf_khz"
+else
+  echo "core check failed"
+  echo "ugf = failed"
+  echo "pm_deg = failed"
+  echo "loop_dc_db = failed"
+  echo "ugf_khz = failed"
+end
 .endc
 .end

@@ -24,11 +24,14 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.xcore.xptat.sr1)
+* Nets inside the drawn core go by their names in its flat extraction (xdut.xcore.xptat_sr1 for sr1 of
+* xptat): signoff maps schematic probe names only through listed cells, and nelda_ref is left unlisted so
+* that the core's layout stays in use. Under --schematic these probes do not resolve and the run fails.
+save v(vref) v(xdut.xcore.xptat_sr1)
 
 * core current from the drop across r1, which holds on the extracted core
 tran 20n 170u
-meas tran vr1_at find v(xdut.xcore.xptat.sr1) at=60u
+meas tran vr1_at find v(xdut.xcore.xptat_sr1) at=60u
 let vr1_mv = vr1_at*1000
 echo "vr1_mv = $&vr1_mv"
 wrdata startup_en.txt v(vref)

@@ -19,23 +19,45 @@ rin vins vin 1k
 vsmp smp 0 1
 xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 
-.nodeset v(xdut.xcore.vbn)=0.5 v(xdut.xcore.vbp)={vdd-1.15} v(xdut.vg)=0.52 v(xdut.xcore.xctat.na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} v(xdut.xcore.xptat.vnc)=0.85 v(xdut.vcore)=0.45 v(vref)=0.9
+* Nets inside the drawn core go by their names in its flat extraction (xdut.xcore.xptat_sr1 for sr1 of
+* xptat): signoff maps schematic probe names only through listed cells, and nelda_ref is left unlisted so
+* that the core's layout stays in use. Under --schematic these probes do not resolve and the run fails.
+.nodeset v(xdut.xcore.vbn)=0.5 v(xdut.xcore.vbp)={vdd-1.15} v(xdut.vg)=0.52 v(xdut.xcore.xctat_na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} v(xdut.xcore.xptat_vnc)=0.85 v(xdut.vcore)=0.45 v(vref)=0.9
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* core check: the ptat voltage across r1 within a factor of 2 of its design value over the whole range
+* core check at 27 C
 op
-let core_vr1_mv = v(xdut.xcore.xptat.sr1)*1000
+let core_vr1_mv = v(xdut.xcore.xptat_sr1)*1000
 let core_vcore_mv = v(xdut.vcore)*1000
 echo "core_vr1_mv = $&core_vr1_mv"
+echo "core_vcore_mv = $&core_vcore_mv"
+set core_ok = 1
 if (core_vr1_mv lt 42) | (core_vr1_mv gt 108) | (core_vcore_mv lt 225) | (core_vcore_mv gt 900)
-  echo "Error: the core is off or on a false operating point"
+  set core_ok = 0
 end
 
+* core check at every step of the sweep, whose window spans the ptat voltage across r1 from -40 to 85 C
 dc temp -40 85 5
-wrdata tc.txt v(vref) v(xdut.vcore)
+let sweep_vr1_min_mv = vecmin(v(xdut.xcore.xptat_sr1))*1000
+let sweep_vr1_max_mv = vecmax(v(xdut.xcore.xptat_sr1))*1000
+let sweep_vcore_min_mv = vecmin(v(xdut.vcore))*1000
+let sweep_vcore_max_mv = vecmax(v(xdut.vcore))*1000
+echo "sweep_vr1_min_mv = $&sweep_vr1_min_mv"
+echo "sweep_vr1_max_mv = $&sweep_vr1_max_mv"
+if (sweep_vr1_min_mv lt 42) | (sweep_vr1_max_mv gt 108) | (sweep_vcore_min_mv lt 225) | (sweep_vcore_max_mv gt 900)
+  set core_ok = 0
+end
+
+* the post reads tc.txt, so a failed core writes none and the post fails too
+if $core_ok = 1
+  wrdata tc.txt v(vref) v(xdut.vcore)
+else
+  echo "core check failed"
+  echo "tc_ppm = failed"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt nelda_startup VDD VSS EN VBP VBN
+.subckt nelda_startup VDD VSS EN VBP VBPC VBN
 
 * enable
 xinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -9,7 +9,9 @@ xmp1 ND VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2
 xmd ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * sense node: pull-up twice the pull-down
-xmp2 SENSE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* the pull-up is cascoded from vbpc like the mirror, so a core whose cascodes are off reads as idle
+xmp2 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmc2 SENSE VBPC SC VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmn SENSE ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * leaker, and a gate capacitor so the supply ramp cannot couple the sense node high

@@ -79,3 +79,76 @@ Three versions were run at the three corners in scratch copies of the cells (``s
      - 66.8, 68.4, 65.1
 
 A capacitor of 5 to 20 pF from VBP to VDD gained 0.3 dB, and one from VCP to VDD lost 0.6 dB, so neither was kept. A longer M7 (40/2 um) changed nothing once it was saturated. The slower CTAT loop costs start-up time: startup_en at ss_cold and 1.62 V rose from 23.5 to 31.4 us and ramp_10us from 32.6 to 40.2 us, both still inside 50 us.
+
+Kit multiplier on the amplifier devices
+---------------------------------------
+
+nelda_amp builds XMtail, XMup, XMout, XMsink and XMcas as one kit subcircuit each with m=8, 6, 11, 66 and 3. The kit scales the threshold mismatch of pfet_01v8 and nfet_01v8 by 1/sqrt(l*w*mult), where mult is a parameter of the kit subcircuit, and an instance's m= does not set it. Each of these instances therefore draws the mismatch of a single unit, sqrt(m) times too large, so the buffer's share of the mismatch figure is pessimistic.
+
+This was shown with ``tests/cases/amp_mult.sp`` (bare ngspice, tt_mm, 100 draws of each variant, diodes fed 1 uA a unit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - VGS
+     - sigma, one unit
+     - m=8
+     - mult=8
+     - eight repeated units
+   * - pfet_01v8, W = 10 um, L = 2 um
+     - 1067 mV
+     - 1.35 mV
+     - 1.39 mV
+     - 0.51 mV
+     - 0.46 mV
+   * - nfet_01v8, W = 1 um, L = 2 um
+     - 690 mV
+     - 2.84 mV
+     - 2.76 mV
+     - 1.03 mV
+     - 1.12 mV
+
+The error is small in the figure, because the buffer's offset comes from the repeated input pair and loads. The 30 samples of the mismatch bench at tt were run again in scratch copies with mult equal to m on the five instances. The core draws stayed the same (VCORE within 1 uV in every sample), and the sigma of VREF - 2 VCORE went from 3.75 mV to 3.73 mV, with the sigma of VREF at 6.64 mV and 6.79 mV. The netlist is left as it is.
+
+Zero-current state held by leakage
+----------------------------------
+
+The core has a second state in which every cascode of the PMOS mirrors is off, and the start-up cannot see it. VBPC is held within 0.2 V of VDD by the leakage of the disable switch on VBPC (XOFFC in nelda_ptat, 0.42/0.15 um), against a cascode-bias sink (XMCB) that is off because VBN is. The start-up senses VBP alone through uncascoded copies (XMP1, XMP2), and in this state VBP is low or only partly high, so SENSE stays above the first inverter's threshold and the kick is never applied.
+
+In sample 16 at tt (operating point of stab_ctat without node sets) VBN is 37.4 mV, VBP 7.8 mV, VBPC 198 mV below VDD and VCORE 0.7 uV. XOFFC leaks 7.4 pA into VBPC against 4.6 pA in XMCB, and the cascodes that feed VBN pass 1.8 fA at 0.2 V of VSG. The M2 cascodes sink 15 pA from VBP against 8.7 pA of leakage from its disable switch, so VBP falls to ground, the start-up copies are fully on and SENSE sits at 1.58 V.
+
+At ff_hot the same sample settles with VBN at 2.1 mV, VBP at 1.083 V and VBPC 2.8 mV below VDD. VBP is set by 1.01 nA of switch leakage against 1.00 nA through the M2 cascodes, and VBPC by 81 pA of XOFFC leakage against 75 pA in XMCB. At 0.9 V of VSG the start-up copies each carry 31 nA, which leaves SENSE at 1.07 V and Q1 at 6 mV, while the core's own mirror passes 3.8 fA through its cascodes.
+
+A first version of bench false_state held the core on the tt state with ``.ic``, released it with supply and enable steady and ran for 2 s (``signoff sim`` with 30 samples at each corner, before the fix):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - without mismatch
+     - samples that stay in the state
+     - start of the other samples
+   * - tt
+     - starts after 52.4 ms
+     - 4 and 16 (2 of 30)
+     - 40.4 to 134.8 ms
+   * - ss_cold
+     - starts after 136.3 ms
+     - none
+     - 135.3 to 139.3 ms
+   * - ff_hot
+     - starts after 3.3 ms
+     - 9, 14, 16, 18, 19, 23, 27, 28 and 30 (9 of 30)
+     - 2.2 to 10.2 ms
+
+The samples that stay in the state still start from power-up. The start-up bench (enable edge at 20 us, and a 1 ms ramp of supply and enable) was run in scratch copies with the mismatch of samples 4 and 16 at tt and of the nine samples at ff_hot, at 1.62 V and 1.98 V. Every run started, with V(R1) of 67.8 to 68.7 mV at tt and 80.9 to 82.3 mV at ff_hot, and the mismatch bench (10 us ramp) started all 30 samples at the three corners. While EN is low the disable switches pull VBP and VBPC to VDD, so the start-up sees an idle core and applies the kick. The state is entered only by the operating-point solver or by a disturbance that leaves VBP low while VBPC is high, and once entered it is never left.
+
+The operating-point benches were run in scratch copies at tt with samples 1 to 30 (tc, psrr, headroom, stab_ctat and stab_buf). With node sets all 150 runs reached the right state. Without node sets, only stab_ctat with sample 16 landed on the zero-current state. Sample 11 reached the right state in every bench, with and without node sets, and the 35 mV case was not reproduced.
+
+The fix puts a PMOS cascode with its gate on VBPC (XMC2, W = 2 um, L = 1 um, the density of the mirror's cascodes) in series with XMP2 in nelda_startup, which gains a VBPC pin. SENSE is then pulled up only while the mirror's cascodes conduct, so the kick is applied in both states. It was first run in scratch copies of the extraction with the one device added: all 11 samples that had stayed in the state, and the runs without mismatch at the three corners, started within 1.7 us of release. The device is now in the netlist and in the drawn core, and bench false_state (the same state set with ``.ic``, released for 200 us) feeds the row zero_state_release. Without mismatch the core leaves the state after 0.32, 1.24 and 0.12 us at tt, ss_cold and ff_hot, and every one of 30 mismatch samples at each corner leaves it within 0.12 to 1.29 us (``signoff sim signoff/nelda_ref.toml false_state --corner tt,ss_cold,ff_hot --samples 30``). Settling from the enable edge moved by at most 0.01 us, startup_slow stayed at 0 us and the kick still releases.
+
+Probes of the core's inner nets after extraction
+------------------------------------------------
+
+Once the core was simulated from its extraction, tc, psrr, startup, mismatch and stab_buf lost their core check, because ngspice could not find V(R1) under its schematic name (``xdut.xcore.xptat.sr1``) and every run was void. signoff maps schematic names onto the flat extraction only below an instance of a listed cell placed in the deck itself, as in stab_ctat and headroom. These decks reach the core through nelda_ref, which is not listed because a listed parent hides the core's layout, or through a subcircuit of the bench. They now probe the extraction's own names (``xdut.xcore.xptat_sr1``, ``xctat_na``, ``xptat_vnc``), which is also how the node sets reach those nets. Under ``--schematic`` these decks stop on the first probe, and that fails the run.
