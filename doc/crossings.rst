@@ -84,9 +84,9 @@ Running
     signoff sim crossings/nelda_crossings.toml decap --corner ss_rc_low --at temp=-40,85 -j 3 --out build/crossings/decap_ss_rc_low
     signoff sim crossings/nelda_crossings.toml decap --corner ff_rc_high --at temp=-40,85 -j 3 --out build/crossings/decap_ff_rc_high
 
-``time make crossings`` took 18 min 30 s of wall time and 52 min 28 s of CPU, with at most three ngspice runs at once on a machine shared with other jobs. The first command took 1103 s and each decap command 1 to 2 s.
+``time make crossings`` took 9 min 47 s of wall time and 28 min 41 s of CPU, with at most three ngspice runs at once. The first command took 582 s and each decap command about 1 s.
 
-The runs were made at commit 547eccb with uncommitted changes in the tree. The benches headroom, mismatch, psrr, stab_buf, stab_ctat, startup and tc were modified, core.sp and iq_off.sp were new, and layout/ (the generator of the drawn core) was not yet committed. cells/ had no changes.
+The runs were made at commit bd2ba91, with no uncommitted changes under cells/, layout/ or benches/. An earlier run of the same commands, before the start-up's sense pull-up got its cascode (XMC2), gave the same verdicts, and its figures differ from these by at most 0.2 us in startup_en and 0.03 dB in psrr_100k.
 
 Results
 -------
@@ -128,7 +128,7 @@ Every row met its limit at every crossing, the stretch row psrr_100k included, a
      - 46.9 dB (ss_cold)
    * - startup_en
      - at most 50 us
-     - 29.7 us
+     - 29.8 us
      - ff_rc_high, -40 C, 1.62 V
      - 32.0 us (ss_cold)
 
@@ -154,11 +154,11 @@ main       vref           906.2 mV     810 to 990 mV             met
 main       vref_lo        604.3 mV     540 to 660 mV             met
 psrr       psrr_dc        47.49 dB     at least 40 dB            met
 stab_buf   pm_buf         68.15 deg    at least 60 deg           met
-stab_ctat  pm_ctat        67.47 deg    at least 60 deg           met
-startup    startup_en     29.43 us     at most 50 us             met
+stab_ctat  pm_ctat        67.46 deg    at least 60 deg           met
+startup    startup_en     29.61 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      33.75 dB     at least 25 dB (stretch)  met
-kick       kick           8.208e-15 %  at most 1 %               met
+psrr       psrr_100k      33.73 dB     at least 25 dB (stretch)  met
+kick       kick           8.062e-15 %  at most 1 %               met
 ptat       iptat          1.656 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  429.3 mV     at least 50 mV            met
 decap      decap_low      895.7 pF     at least 450 pF           met
@@ -174,11 +174,11 @@ main       vref           898.6 mV     810 to 990 mV             met
 main       vref_lo        599.3 mV     540 to 660 mV             met
 psrr       psrr_dc        48.88 dB     at least 40 dB            met
 stab_buf   pm_buf         68.01 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.58 deg    at least 60 deg           met
-startup    startup_en     21.39 us     at most 50 us             met
+stab_ctat  pm_ctat        65.57 deg    at least 60 deg           met
+startup    startup_en     21.47 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      32.61 dB     at least 25 dB (stretch)  met
-kick       kick           2.289e-08 %  at most 1 %               met
+psrr       psrr_100k      32.59 dB     at least 25 dB (stretch)  met
+kick       kick           2.276e-08 %  at most 1 %               met
 ptat       iptat          2.246 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  301.2 mV     at least 50 mV            met
 decap      decap_low      916.8 pF     at least 450 pF           met
@@ -194,11 +194,11 @@ main       vref           899.9 mV     810 to 990 mV             met
 main       vref_lo        600.1 mV     540 to 660 mV             met
 psrr       psrr_dc        49.6 dB      at least 40 dB            met
 stab_buf   pm_buf         67.68 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.57 deg    at least 60 deg           met
-startup    startup_en     19.55 us     at most 50 us             met
+stab_ctat  pm_ctat        65.56 deg    at least 60 deg           met
+startup    startup_en     19.7 us      at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      34.09 dB     at least 25 dB (stretch)  met
-kick       kick           2.322e-08 %  at most 1 %               met
+psrr       psrr_100k      34.06 dB     at least 25 dB (stretch)  met
+kick       kick           2.347e-08 %  at most 1 %               met
 ptat       iptat          2.25 uA      1.2 to 4.8 uA             met
 headroom   tail_headroom  656.2 mV     at least 50 mV            met
 decap      decap_low      916.8 pF     at least 450 pF           met
@@ -214,11 +214,11 @@ main       vref           892.2 mV     810 to 990 mV             met
 main       vref_lo        595 mV       540 to 660 mV             met
 psrr       psrr_dc        46.81 dB     at least 40 dB            met
 stab_buf   pm_buf         66.48 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.76 deg    at least 60 deg           met
-startup    startup_en     22.4 us      at most 50 us             met
+stab_ctat  pm_ctat        65.74 deg    at least 60 deg           met
+startup    startup_en     22.46 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      33.33 dB     at least 25 dB (stretch)  met
-kick       kick           1.536e-14 %  at most 1 %               met
+psrr       psrr_100k      33.32 dB     at least 25 dB (stretch)  met
+kick       kick           1.546e-14 %  at most 1 %               met
 ptat       iptat          2.272 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  83.98 mV     at least 50 mV            met
 decap      decap_low      874.8 pF     at least 450 pF           met
@@ -227,22 +227,22 @@ decap      decap_low      874.8 pF     at least 450 pF           met
 ff, res and cap low, -40 C, 1.98 V (ff_hot)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ==========  ========================  =======
-bench      row            figure      limit                     verdict
-=========  =============  ==========  ========================  =======
-main       vref           893.7 mV    810 to 990 mV             met
-main       vref_lo        596 mV      540 to 660 mV             met
-psrr       psrr_dc        47.77 dB    at least 40 dB            met
-stab_buf   pm_buf         65.72 deg   at least 60 deg           met
-stab_ctat  pm_ctat        66.06 deg   at least 60 deg           met
-startup    startup_en     20.49 us    at most 50 us             met
-startup    startup_slow   0 us        at most 50 us             met
-psrr       psrr_100k      36.64 dB    at least 25 dB (stretch)  met
-kick       kick           1.56e-14 %  at most 1 %               met
-ptat       iptat          2.279 uA    1.2 to 4.8 uA             met
-headroom   tail_headroom  437.4 mV    at least 50 mV            met
-decap      decap_low      874.8 pF    at least 450 pF           met
-=========  =============  ==========  ========================  =======
+=========  =============  ===========  ========================  =======
+bench      row            figure       limit                     verdict
+=========  =============  ===========  ========================  =======
+main       vref           893.7 mV     810 to 990 mV             met
+main       vref_lo        596 mV       540 to 660 mV             met
+psrr       psrr_dc        47.77 dB     at least 40 dB            met
+stab_buf   pm_buf         65.72 deg    at least 60 deg           met
+stab_ctat  pm_ctat        66.05 deg    at least 60 deg           met
+startup    startup_en     20.63 us     at most 50 us             met
+startup    startup_slow   0 us         at most 50 us             met
+psrr       psrr_100k      36.63 dB     at least 25 dB (stretch)  met
+kick       kick           1.561e-14 %  at most 1 %               met
+ptat       iptat          2.279 uA     1.2 to 4.8 uA             met
+headroom   tail_headroom  437.4 mV     at least 50 mV            met
+decap      decap_low      874.8 pF     at least 450 pF           met
+=========  =============  ===========  ========================  =======
 
 ff, res and cap low, 85 C, 1.62 V (ff_hot)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -254,10 +254,10 @@ main       vref           894.1 mV     810 to 990 mV             met
 main       vref_lo        596.2 mV     540 to 660 mV             met
 psrr       psrr_dc        56.54 dB     at least 40 dB            met
 stab_buf   pm_buf         66.05 deg    at least 60 deg           met
-stab_ctat  pm_ctat        63.7 deg     at least 60 deg           met
-startup    startup_en     15.28 us     at most 50 us             met
+stab_ctat  pm_ctat        63.69 deg    at least 60 deg           met
+startup    startup_en     15.35 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      36.34 dB     at least 25 dB (stretch)  met
+psrr       psrr_100k      36.32 dB     at least 25 dB (stretch)  met
 kick       kick           4.975e-08 %  at most 1 %               met
 ptat       iptat          3.072 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  305.9 mV     at least 50 mV            met
@@ -274,11 +274,11 @@ main       vref           918.4 mV     810 to 990 mV             met
 main       vref_lo        612.5 mV     540 to 660 mV             met
 psrr       psrr_dc        46.39 dB     at least 40 dB            met
 stab_buf   pm_buf         65.99 deg    at least 60 deg           met
-stab_ctat  pm_ctat        64.59 deg    at least 60 deg           met
-startup    startup_en     24.13 us     at most 50 us             met
+stab_ctat  pm_ctat        64.58 deg    at least 60 deg           met
+startup    startup_en     24.19 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      31.48 dB     at least 25 dB (stretch)  met
-kick       kick           5.807e-15 %  at most 1 %               met
+psrr       psrr_100k      31.47 dB     at least 25 dB (stretch)  met
+kick       kick           5.858e-15 %  at most 1 %               met
 ptat       iptat          2.22 uA      1.2 to 4.8 uA             met
 headroom   tail_headroom  54.73 mV     at least 50 mV            met
 decap      decap_low      847.3 pF     at least 450 pF           met
@@ -294,11 +294,11 @@ main       vref           919.8 mV     810 to 990 mV             met
 main       vref_lo        613.4 mV     540 to 660 mV             met
 psrr       psrr_dc        48.48 dB     at least 40 dB            met
 stab_buf   pm_buf         65.17 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.08 deg    at least 60 deg           met
-startup    startup_en     21.99 us     at most 50 us             met
+stab_ctat  pm_ctat        65.07 deg    at least 60 deg           met
+startup    startup_en     22.11 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      36.33 dB     at least 25 dB (stretch)  met
-kick       kick           5.996e-15 %  at most 1 %               met
+psrr       psrr_100k      36.32 dB     at least 25 dB (stretch)  met
+kick       kick           5.989e-15 %  at most 1 %               met
 ptat       iptat          2.225 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  407.8 mV     at least 50 mV            met
 decap      decap_low      847.3 pF     at least 450 pF           met
@@ -314,11 +314,11 @@ main       vref           916.2 mV     810 to 990 mV             met
 main       vref_lo        611 mV       540 to 660 mV             met
 psrr       psrr_dc        47.53 dB     at least 40 dB            met
 stab_buf   pm_buf         65.39 deg    at least 60 deg           met
-stab_ctat  pm_ctat        63.69 deg    at least 60 deg           met
-startup    startup_en     16.76 us     at most 50 us             met
+stab_ctat  pm_ctat        63.68 deg    at least 60 deg           met
+startup    startup_en     16.81 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      33.24 dB     at least 25 dB (stretch)  met
-kick       kick           1.698e-08 %  at most 1 %               met
+psrr       psrr_100k      33.23 dB     at least 25 dB (stretch)  met
+kick       kick           1.702e-08 %  at most 1 %               met
 ptat       iptat          3.004 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  273.5 mV     at least 50 mV            met
 decap      decap_low      868.4 pF     at least 450 pF           met
@@ -334,11 +334,11 @@ main       vref           917.4 mV     810 to 990 mV             met
 main       vref_lo        611.8 mV     540 to 660 mV             met
 psrr       psrr_dc        50.2 dB      at least 40 dB            met
 stab_buf   pm_buf         65 deg       at least 60 deg           met
-stab_ctat  pm_ctat        63.71 deg    at least 60 deg           met
-startup    startup_en     15.12 us     at most 50 us             met
+stab_ctat  pm_ctat        63.69 deg    at least 60 deg           met
+startup    startup_en     15.21 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      36.87 dB     at least 25 dB (stretch)  met
-kick       kick           1.735e-08 %  at most 1 %               met
+psrr       psrr_100k      36.85 dB     at least 25 dB (stretch)  met
+kick       kick           1.736e-08 %  at most 1 %               met
 ptat       iptat          3.009 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  628.2 mV     at least 50 mV            met
 decap      decap_low      868.4 pF     at least 450 pF           met
@@ -347,22 +347,22 @@ decap      decap_low      868.4 pF     at least 450 pF           met
 ff, res and cap high, -40 C, 1.62 V (ff_rc_high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ==========  ========================  =======
-bench      row            figure      limit                     verdict
-=========  =============  ==========  ========================  =======
-main       vref           878.4 mV    810 to 990 mV             met
-main       vref_lo        585.8 mV    540 to 660 mV             met
-psrr       psrr_dc        46.36 dB    at least 40 dB            met
-stab_buf   pm_buf         69.32 deg   at least 60 deg           met
-stab_ctat  pm_ctat        67.9 deg    at least 60 deg           met
-startup    startup_en     29.7 us     at most 50 us             met
-startup    startup_slow   0 us        at most 50 us             met
-psrr       psrr_100k      31.94 dB    at least 25 dB (stretch)  met
-kick       kick           2.08e-14 %  at most 1 %               met
-ptat       iptat          1.69 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  105.2 mV    at least 50 mV            met
-decap      decap_low      923.2 pF    at least 450 pF           met
-=========  =============  ==========  ========================  =======
+=========  =============  ===========  ========================  =======
+bench      row            figure       limit                     verdict
+=========  =============  ===========  ========================  =======
+main       vref           878.4 mV     810 to 990 mV             met
+main       vref_lo        585.8 mV     540 to 660 mV             met
+psrr       psrr_dc        46.36 dB     at least 40 dB            met
+stab_buf   pm_buf         69.32 deg    at least 60 deg           met
+stab_ctat  pm_ctat        67.89 deg    at least 60 deg           met
+startup    startup_en     29.79 us     at most 50 us             met
+startup    startup_slow   0 us         at most 50 us             met
+psrr       psrr_100k      31.92 dB     at least 25 dB (stretch)  met
+kick       kick           2.068e-14 %  at most 1 %               met
+ptat       iptat          1.69 uA      1.2 to 4.8 uA             met
+headroom   tail_headroom  105.2 mV     at least 50 mV            met
+decap      decap_low      923.2 pF     at least 450 pF           met
+=========  =============  ===========  ========================  =======
 
 ff, res and cap high, -40 C, 1.98 V (ff_rc_high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -374,11 +374,11 @@ main       vref           880.1 mV     810 to 990 mV             met
 main       vref_lo        586.9 mV     540 to 660 mV             met
 psrr       psrr_dc        46.76 dB     at least 40 dB            met
 stab_buf   pm_buf         68.7 deg     at least 60 deg           met
-stab_ctat  pm_ctat        68.12 deg    at least 60 deg           met
-startup    startup_en     27.41 us     at most 50 us             met
+stab_ctat  pm_ctat        68.11 deg    at least 60 deg           met
+startup    startup_en     27.6 us      at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      34.03 dB     at least 25 dB (stretch)  met
-kick       kick           2.092e-14 %  at most 1 %               met
+psrr       psrr_100k      34.01 dB     at least 25 dB (stretch)  met
+kick       kick           2.091e-14 %  at most 1 %               met
 ptat       iptat          1.696 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  458.9 mV     at least 50 mV            met
 decap      decap_low      923.2 pF     at least 450 pF           met
@@ -394,11 +394,11 @@ main       vref           876.4 mV     810 to 990 mV             met
 main       vref_lo        584.5 mV     540 to 660 mV             met
 psrr       psrr_dc        50.15 dB     at least 40 dB            met
 stab_buf   pm_buf         68.65 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.52 deg    at least 60 deg           met
-startup    startup_en     19.57 us     at most 50 us             met
+stab_ctat  pm_ctat        65.51 deg    at least 60 deg           met
+startup    startup_en     19.66 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      34.55 dB     at least 25 dB (stretch)  met
-kick       kick           6.684e-08 %  at most 1 %               met
+psrr       psrr_100k      34.51 dB     at least 25 dB (stretch)  met
+kick       kick           6.685e-08 %  at most 1 %               met
 ptat       iptat          2.297 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  333.7 mV     at least 50 mV            met
 decap      decap_low      932.6 pF     at least 450 pF           met
@@ -414,11 +414,11 @@ main       vref           877.9 mV     810 to 990 mV             met
 main       vref_lo        585.4 mV     540 to 660 mV             met
 psrr       psrr_dc        49.76 dB     at least 40 dB            met
 stab_buf   pm_buf         68.34 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.49 deg    at least 60 deg           met
-startup    startup_en     18.01 us     at most 50 us             met
+stab_ctat  pm_ctat        65.48 deg    at least 60 deg           met
+startup    startup_en     18.18 us     at most 50 us             met
 startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      35.53 dB     at least 25 dB (stretch)  met
-kick       kick           6.705e-08 %  at most 1 %               met
+psrr       psrr_100k      35.48 dB     at least 25 dB (stretch)  met
+kick       kick           6.704e-08 %  at most 1 %               met
 ptat       iptat          2.301 uA     1.2 to 4.8 uA             met
 headroom   tail_headroom  688.6 mV     at least 50 mV            met
 decap      decap_low      932.6 pF     at least 450 pF           met

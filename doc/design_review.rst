@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification, and concrete cases were worked through it by calculation from the kit's model cards. Nothing was simulated in that reading. A second reading of the plan added two cases (R2-1 and R2-2). Each case below held for the plan as it was read. The last column gives what the covering run prints now, from the schematic, in the whole ``signoff run signoff/nelda_ref.toml`` at tt, ss_cold and ff_hot (wall time 84 s on 8 cores), unless it says otherwise.
+The plan was read against the specification, and concrete cases were worked through it by calculation from the kit's model cards. Nothing was simulated in that reading. A second reading of the plan added two cases (R2-1 and R2-2). Each case below held for the plan as it was read. The last column gives what the covering run prints now, in the whole ``signoff run signoff/nelda_ref.toml`` of the CI run of commit bd2ba91 at tt, ss_cold and ff_hot, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was read against the specification, and concrete cases were worked thro
      - high
      - Current-mirror amplifier. The output gate is a PMOS diode node at VDD, so the DC supply rejection equals the loop gain, and OUT is the only high-impedance node.
      - rows psrr_dc (bench psrr, both ranges printed) and vref; main prints offset_hi_mv
-     - psrr_dc 45.9 to 54.1 dB on the 0.9 V range and 49.7 to 57.2 dB on the 0.6 V range; offset -0.26 to +0.45 mV
+     - psrr_dc 46.9 to 54.1 dB on the 0.9 V range and 50.8 to 57.2 dB on the 0.6 V range; offset -0.27 to +0.45 mV
    * - DR-2
      - The buffer's phase margin is worst on the 0.6 V range at ss_cold, where the decap's nfet part is near threshold and the divider's tap resistance into the input gates adds a pole.
      - high
      - Margin budgeted on both ranges with the decap at 0.6 V. The divider has an equal MIM across each unit, so its capacitive ratio equals its resistive one and the tap adds no pole.
      - row pm_buf (bench stab_buf, both ranges); bench decap prints the capacitance at 0.54, 0.6 and 0.9 V
-     - pm_buf 65.7 to 68.9 deg, worst on the 0.6 V range at ff_hot; decap 823 to 1027 pF, 884 pF or more at 0.6 V
+     - pm_buf 65.7 to 68.8 deg, worst on the 0.6 V range at ff_hot; decap 823 to 1027 pF, 884 pF or more at 0.6 V
    * - DR-3
      - A start-up that compares a PMOS copy with a VDD-gated NMOS load loses its margin at ss, -40 C and 1.98 V, so the kick never releases.
      - high
      - Ratio sensing: a PMOS copy of twice the current against an NMOS copy, a leaker and a gate capacitor on the sense node, two inverters, a PMOS kick from VDD into VBN, and EN low forcing the kick off.
      - rows ramp_1us, ramp_10us, startup_en, startup_slow at 1.62 and 1.98 V at every corner; row kick (bench startup)
-     - settling at most 32.6 us (ramp_10us, ss_cold, 1.62 V); kick current 40 us after start at most 5e-8 % of the core current
+     - settling at most 40.4 us (ramp_10us, ss_cold, 1.62 V); kick current 40 us after the enable edge at most 5.1e-8 % of the core current (bench kick, schematics)
    * - DR-4
      - A settling time passes a dead part (final 0 V gives 0 us) and a slow ramp can print a negative figure.
      - medium
      - The settle measurement fails when the final lies outside the range's window or still moves by more than 0.1 % over the last 20 us, gives 0 when already in band and never goes negative. ripple and dac check that the reference mean is inside the window and print the VDD pin's peak-to-peak and the DAC charge.
      - tests of nelda/measure.py; rows ramp, startup, ripple, dac
-     - 65 tests pass; vdd_pp_mv 50.07 to 50.08 mV, dac_charge_pc 0.74 to 0.92 pC
+     - 65 tests pass; vdd_pp_mv 50.28 to 50.29 mV, dac_charge_pc 0.74 to 0.92 pC
    * - DR-5
      - The model's block runs have no start-up, so the bare PTAT loop can converge to its zero-current state.
      - medium
@@ -48,13 +48,13 @@ The plan was read against the specification, and concrete cases were worked thro
      - medium
      - nelda_core keeps VG and VX as pins, joined in nelda_ref, and stab_ctat puts its probe between them on nelda_core itself.
      - row pm_ctat (bench stab_ctat); the planted fault ctat_no_compensation
-     - pm_ctat 70.4 to 74.2 deg; with the compensation left out the margin is negative at every corner and the fault is caught
+     - pm_ctat 63.7 to 67.1 deg on the extracted core; with the compensation left out of schematic and layout the margin is -77.2, -79.7 and -76.2 deg at tt, ss_cold and ff_hot, and the fault is caught
    * - DR-7
      - No locked limits existed for the core's kind-analog configuration.
      - medium
-     - signoff/nelda_core.limits.toml is locked and copied, with the row vcore from bench core.
-     - comes with the layout (pending)
-     - not built yet
+     - signoff/nelda_core.limits.toml is locked and copied. signoff/nelda_core.toml (kind analog) includes it, lists nelda_core with its layout, and has bench core (the core alone, VG joined to VX, with the amplifier as its load).
+     - ``signoff run signoff/nelda_core.toml`` in CI
+     - SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, vcore 447.5 to 452.5 mV on the extraction, the layout fault caught
    * - DR-8
      - V(R1) is close to VT ln 8 with the bodies on VSS, not n VT ln 8, so a textbook R1 leaves IPTAT 24 % low.
      - low
@@ -84,4 +84,78 @@ The plan was read against the specification, and concrete cases were worked thro
      - medium
      - The pull-down of the sense node mirrors a local NMOS diode fed by a VBP copy, so the kick is on neither side of the comparison.
      - row startup_fast_cold (bench startup at ff, -40 C, 1.98 V)
-     - 14.7 us from the enable edge, core current 2.28 uA (tt value 2.34 uA), kick 1.6e-14 % of it
+     - 20.6 us from the enable edge on the extracted core, V(R1) 53.9 mV; the kick's share at the three corners is at most 5.1e-8 % (bench kick)
+
+Review of the drawn core
+------------------------
+
+A review of the plan for the drawn core and the model, read before either was built, added the cases below. Nothing was simulated in that reading. DR3-2 concerns the model and comes with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR3-1
+     - A circuit fault planted only in a schematic of the core stops reaching the simulation once the core is simulated from its layout, so ctat_no_compensation would leave pm_ctat met.
+     - high
+     - The fault removes the 55 pF at NA (the MIM and the fifteen MOS gates) from cells/nelda_ctat.spice and from layout/nelda_core.py alike, and its ``build`` line redraws the core, so LVS still matches and the slip is simulated.
+     - fault ctat_no_compensation (fails = "spec:pm_ctat") in the whole run
+     - caught on the extracted core at every corner, pm_deg -77.2, -79.7 and -76.2 deg at tt, ss_cold and ff_hot
+   * - DR3-3
+     - R1 among R2 and R3 gains no tracking and a generic unit under the high-po implant and rpm extracts as high-po. R2 and R3 had units of 32.14 and 33.9 um and could not be interdigitated.
+     - medium
+     - R2 (31 units) and R3 (9 units) on one 30 um unit of res_high_po_1p41, counts fitted from a resistor run with the contact heads, R3 spread through the array with end dummies. R1 is its own column of six generic-poly units with bare-poly dummies, clear of psdm, npc and rpm.
+     - LVS of nelda_core; rows tc and mismatch on the extracted core
+     - LVS matched (``signoff run signoff/nelda_core.toml``); tc 16.3 to 53.4 ppm/C and mismatch sigma 6.46 mV at tt on the extracted core
+   * - DR3-4
+     - Device probes inside the drawn core stop resolving on the extraction, which voids every start-up row.
+     - high
+     - The startup bench takes the core current from V(R1). The kick's share moved to bench kick, a block bench of the nelda_startup and nelda_ptat schematics, labelled as schematic in its row.
+     - rows startup_en, startup_slow, startup_fast_cold on the extracted core; row kick from its block bench
+     - startup_en at most 32.0 us, startup_slow 0 us, startup_fast_cold 20.6 us on the extracted core; kick at most 5.1e-8 % (block bench)
+   * - DR3-5
+     - Dropping one contact of a row of contacts in a wide mirror device opens nothing, so LVS still matches and the layout fault is not caught.
+     - medium
+     - The fault leaves out the only via joining the drain stripe of mirror unit XM3 to its track, with a ``build`` line that redraws the core, fails = "lvs".
+     - fault layout_open_mirror_contact in ``signoff run signoff/nelda_core.toml``
+     - caught by LVS
+
+Cases found in the runs
+-----------------------
+
+These cases failed in runs made while the core was finished and drawn, and each is now held by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - R3-1
+     - PSRR at 100 kHz was 22.4 dB at ss_cold against the 25 dB of the stretch row psrr_100k (37.2 dB at tt, 40.1 dB at ff_hot), because M7 of the CTAT loop had 69 mV of VDS at ss_cold and passed the supply into the CTAT current.
+     - medium
+     - M8 made a half unit, which halves the current in M7 and R7 and lifts M7 into saturation, and the capacitor at NA raised from 25 to 55 pF to hold the loop's crossover. Three versions are recorded in doc/failures.rst.
+     - row psrr_100k (bench psrr) with rows pm_ctat and pm_buf
+     - psrr_100k 31.0 dB at ss_cold, 35.1 dB at tt and 38.4 dB at ff_hot on the extracted core, with pm_ctat 63.7 deg and pm_buf 65.7 deg or more
+   * - R3-2
+     - The core has a second zero-current state with every mirror cascode off, held by the leakage of the disable switch on VBPC, which the start-up did not see because it sensed VBP through uncascoded copies. Placed there, 2 of 30 mismatch samples at tt and 9 of 30 at ff_hot never left it, although every power-up and enable edge started them.
+     - high
+     - The start-up's sense pull-up XMP2 has a cascode XMC2 on VBPC, so a core whose cascodes are off reads as idle and gets the kick.
+     - row zero_state_release (bench false_state, 30 mismatch samples at each corner)
+     - every sample leaves the state within 0.12 to 1.29 us at the three corners
+   * - R3-3
+     - Once the core was simulated from its extraction, decks that reach it through nelda_ref or a bench subcircuit lost their core check (V(R1) no longer resolved) and every run was void, pm_buf included.
+     - high
+     - These decks probe the extraction's flat net names, and their node sets use the same names.
+     - every row on the extracted core in the whole run
+     - every row has its figure at every corner

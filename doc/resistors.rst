@@ -180,3 +180,5 @@ For each pair, the PTAT and CTAT weights are set so that dVCORE/dT = 0 at 27 C a
      - 16.7
 
 R1 is made of res_generic_po, and R2 and R3 of res_high_po. The larger coefficient of R1 bends the PTAT term against the upward curvature of VGS6 and leaves about 5 ppm/C at tt, against 14 to 16 ppm/C when both are of one type. The cost is area and corner tracking. At 51 ohm/sq, an R1 of about 29 kohm (V(R1) near 58 mV at 2 uA) needs about 570 squares. R3/R1 becomes a ratio of two types, so the PTAT term moves by -6.8 % at ss_cold and +3.4 % at ff_hot, which is about -2.1 % and +1.1 % of VCORE. The divider in nelda_fbdiv is res_high_po in every case.
+
+R2 and R3 are drawn in the 1.41 um width of res_high_po (res_high_po_1p41), which the same run measures at 324.7 ohm/sq with 277.9 ohm for the two contact heads at tt, tc1 4.85e-4/K and tc2 1.17e-6/K², and a spread of +12.9 % at ss_cold and -14.0 % at ff_hot. Its coefficients are those of the 0.35 um width within 1 %, so the choice above holds. With the heads counted, one unit of 30 um (7.19 kohm at tt) serves both resistors: R2 is 31 units and R3 nine, which keeps R3/R2 at 0.2903 and lets the two be interdigitated in one array.

@@ -1,6 +1,6 @@
 # nelda-ref
 
-nelda-ref is a MOS-only current-mode voltage reference on SKY130 (sky130A, nfet_01v8 and pfet_01v8) for the 10-bit SAR ADC of a low-power receiver. A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a 0.45 V core voltage. A two-stage buffer gains it by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D, PTAT, CTAT and reference generator), moved from its 0.18 μm process to SKY130 and given a buffer, a range pin and an enable pin.
+nelda-ref is a MOS-only current-mode voltage reference on SKY130 (sky130A, nfet_01v8 and pfet_01v8) for the 10-bit SAR ADC of a low-power receiver. A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a 0.45 V core voltage. A two-stage buffer gains it by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D, PTAT, CTAT and reference generator), moved from its 0.18 μm process to SKY130 and given a buffer, a range pin and an enable pin. The core (start-up, PTAT, CTAT and summing stage) is drawn by a gdstk script and simulated from its extracted layout. The buffer, divider and decoupling are still schematics.
 
 ```
  VDD ─────┬──────────────┬───────────────────┬──────────────────────────┐
@@ -31,44 +31,81 @@ EN and RANGE are CMOS levels of VDD. Each block makes its own complement with on
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads, no layout yet), in the whole `signoff run signoff/nelda_ref.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
+The figures below come from the whole `signoff run signoff/nelda_ref.toml` of CI at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C), in the CI run of commit bd2ba91. In every deck that holds the core, nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance. nelda_amp, nelda_fbdiv and nelda_decap are simulated from their schematics (kit devices with junction areas and estimated wire loads), and rows kick and iptat come from block benches of the nelda_startup and nelda_ptat schematics. The source column says which. signoff's own table marks every row "met on the schematic", because each of these decks still holds at least one block that is not drawn. The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
 
-| row | limit | figure | where | status |
+| row | limit | figure | where | source | status |
+|---|---|---|---|---|---|
+| vref_typ, output on the 0.9 V range | 882 to 918 mV | 902.1 mV | tt | extracted core | met |
+| vref_lo_typ, output on the 0.6 V range | 588 to 612 mV | 601.6 mV | tt | extracted core | met |
+| vref, 0.9 V range at every corner | 810 to 990 mV | 895.4 to 904.7 mV | ff_hot, ss_cold | extracted core | met |
+| vref_lo, 0.6 V range at every corner | 540 to 660 mV | 597.1 to 603.3 mV | ff_hot, ss_cold | extracted core | met |
+| tc, box method, -40 to 85 C | at most 200 ppm/C | 53.4 ppm/C | ss_cold | extracted core | met |
+| mismatch, output sigma at 27 C | at most 10 mV | 6.46 mV | tt, 30 samples | extracted core | met |
+| psrr_dc, DC PSRR at VREF | at least 40 dB | 46.9 dB | ss_cold | extracted core | met |
+| ripple, 50 mV 10 MHz supply square wave | at most 10 mV | 1.94 mV | ss_cold | extracted core | met |
+| dac, error at each DAC bit decision | at most 2 mV | 1.20 mV | ss_cold | extracted core | met |
+| ramp_1us, settling after a 1 us supply ramp | at most 50 us | 32.6 us | ss_cold, 1.62 V | extracted core | met |
+| ramp_10us, settling after a 10 us supply ramp | at most 50 us | 40.4 us | ss_cold, 1.62 V | extracted core | met |
+| idd, supply current | at most 100 uA | 69.2 uA | tt | extracted core | met |
+| pm_buf, buffer phase margin, worse range | at least 60 deg | 65.7 deg | ff_hot, 0.6 V range | extracted core | met |
+| pm_ctat, CTAT loop phase margin | at least 60 deg | 63.7 deg | ff_hot | extracted core | met |
+| startup_en, settling from the enable edge | at most 50 us | 32.0 us | ss_cold, 1.62 V | extracted core | met |
+| startup_slow, settling after a 1 ms supply ramp | at most 50 us | 0 us | every corner | extracted core | met |
+| model, model against the output over temperature | at most 3 mV | none | | | pending, the model is not built yet |
+| tc_typ (stretch) | at most 90 ppm/C | 16.3 ppm/C | tt | extracted core | met |
+| psrr_100k (stretch) | at least 25 dB | 31.0 dB | ss_cold | extracted core | met (35.1 dB at tt, 38.4 dB at ff_hot) |
+
+The project's own rows, from the design review and the block runs:
+
+| row | limit | figure | where | source |
 |---|---|---|---|---|
-| vref_typ, output on the 0.9 V range | 882 to 918 mV | 901.0 mV | tt | met |
-| vref_lo_typ, output on the 0.6 V range | 588 to 612 mV | 600.8 mV | tt | met |
-| vref, 0.9 V range at every corner | 810 to 990 mV | 894.5 to 903.2 mV | ff_hot, ss_cold | met |
-| vref_lo, 0.6 V range at every corner | 540 to 660 mV | 596.5 to 602.3 mV | ff_hot, ss_cold | met |
-| tc, box method, -40 to 85 C | at most 200 ppm/C | 53.0 ppm/C | ss_cold | met on the schematic, the core is not drawn yet |
-| mismatch, output sigma at 27 C | at most 10 mV | 6.25 mV | tt, 30 samples | met |
-| psrr_dc, DC PSRR at VREF | at least 40 dB | 45.9 dB | ss_cold | met on the schematic, the core is not drawn yet |
-| ripple, 50 mV 10 MHz supply square wave | at most 10 mV | 1.83 mV | ss_cold | met |
-| dac, error at each DAC bit decision | at most 2 mV | 1.20 mV | ss_cold | met |
-| ramp_1us, settling after a 1 us supply ramp | at most 50 us | 24.8 us | ss_cold, 1.62 V | met |
-| ramp_10us, settling after a 10 us supply ramp | at most 50 us | 32.6 us | ss_cold, 1.62 V | met |
-| idd, supply current | at most 100 uA | 70.3 uA | tt | met |
-| pm_buf, buffer phase margin, worse range | at least 60 deg | 65.7 deg | ff_hot, 0.6 V range | met |
-| pm_ctat, CTAT loop phase margin | at least 60 deg | 70.4 deg | ff_hot | met |
-| startup_en, settling from the enable edge | at most 50 us | 23.5 us | ss_cold, 1.62 V | met |
-| startup_slow, settling after a 1 ms supply ramp | at most 50 us | 0 us | every corner | met |
-| model, model against the output over temperature | at most 3 mV | none | | pending, the model is not built yet |
-| tc_typ (stretch) | at most 90 ppm/C | 16.6 ppm/C | tt | met |
-| psrr_100k (stretch) | at least 25 dB | 22.4 dB | ss_cold | missed (37.2 dB at tt, 40.1 dB at ff_hot) |
+| startup_fast_cold, start-up at ff, -40 C, 1.98 V | at most 50 us | 20.6 us | ff_hot at -40 C | extracted core |
+| kick, kick current 40 us after the enable edge | at most 1 % of the core current | 5.1e-8 % | ff_hot | schematics of nelda_startup and nelda_ptat |
+| iptat, PTAT current of the block run | 1.2 to 4.8 uA | 1.65 to 3.08 uA | ss_cold, ff_hot | schematics of nelda_startup and nelda_ptat |
+| tail_headroom, amplifier tail VSD above VDSAT, INP at 0.48 V | at least 50 mV | 75.8 mV | ss_cold | extracted core |
+| load_sag, output sag under a 1.4 uA load step | at most 1 mV | 0.77 mV | ss_cold | extracted core |
+| decap_low, decoupling at 0.6 V | at least 450 pF | 884 pF | ff_hot | schematic of nelda_decap |
+| mismatch_extremes, output sigma | at most 10 mV | 6.96 mV | ss_cold, 30 samples | extracted core |
+| mismatch_window, every sample's VREF | 810 to 990 mV | 884.0 to 916.8 mV | ff_hot, ss_cold | extracted core |
+| mismatch_start, every sample's V(R1) | 42 to 108 mV | 51.9 to 82.0 mV | ss_cold, ff_hot | extracted core |
+| idd_off, supply current with EN low | at most 1000 nA | 53.5 nA | ff_hot | extracted core |
+| zero_state_release, start-up out of the zero-current state | at most 50 us | 1.29 us | ss_cold, 30 samples | extracted core |
 
-The project's own rows, from the design review and the block runs, are all met: start-up at fast process and -40 C in 14.7 us, the kick current 40 us after start at most 5e-8 % of the core current, IPTAT from 1.65 to 3.08 uA, the amplifier tail 76 mV above VDSAT at ss_cold with INP at 0.48 V, and an output sag of at most 0.77 mV under a 1.4 uA load step. The decoupling gives 884 pF or more at 0.6 V (stretch row).
+signoff/nelda_core.toml holds the drawn core to its own row vcore, the core voltage with the amplifier as its load: 447.5 to 452.5 mV against 405 to 495 mV, on the extraction at every corner.
 
-The last whole run took 84 s of wall time on 8 cores (`time signoff run signoff/nelda_ref.toml`, 9 min 54 s of CPU). The open items are listed in `signoff/pending`, which `make check` prints: the model row, the drawn core, its kind-analog configuration, the planted faults that come with the model and the layout, and the crossing runs.
+The planted faults are caught: ctat_no_compensation (the 55 pF at NA left out of the schematic and the drawn core) gives a negative phase margin in stab_ctat at every corner, and layout_open_mirror_contact (the only via of mirror unit XM3's drain left out) fails LVS. The crossings of the supply, temperature and passive corners that sign-off does not simulate are run by `make crossings` and recorded in doc/crossings.rst. Every row is met there, with the least margin in tail_headroom (54.7 mV at ss, low passives, -40 C and 1.62 V).
+
+The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations) took 14 min 54 s of wall time on 8 cores. Its last lines print the open items of `signoff/pending`:
+
+```
+nelda_ref:spec:model       the model bench is not written yet: nelda/model.py and its block runs at each corner do not exist, so the row has no figure
+fault_model                the planted start-up kick that never releases, caught by the model row, comes with the model
+```
+
+## Layout
+
+`layout/nelda_core.py` draws nelda_core with gdstk into build/gds/nelda_core.gds (`make layout`), and `layout/plot.py` draws doc/layout.png from it. The core measures 186.5 x 242.6 um, an area of 45349 um² as signoff reports it. Magic DRC and the kit's KLayout deck are clean and netgen LVS matches. The extraction of the CI run holds 3.05 pF of wiring capacitance in 617 capacitors, most of it on VDD (1.55 pF) and NA (0.48 pF, beside its 55 pF). VCORE carries 42 fF, VBN 174 fF and VBP 102 fF.
+
+![nelda_core layout](doc/layout.png)
+
+The rows run from top to bottom: the PMOS mirror (M3, M4, M9, M10 and the two halves of M11 as one interdigitated array of 20/8 um finger pairs, with the half units M5 and M8 at its ends and dummies beyond them), the PMOS cascodes and start-up logic, three NMOS rows that hold M1 at the centre of a 3 x 3 array with the eight units of M2 around it, and the resistor array. R2 (31 units) and R3 (9 units, spread so that both centroids fall at the middle) share one array of 30 um res_high_po_1p41 units with a dummy at each end. R1 stands apart in its own column of six 2 x 195 um res_generic_po units between bare-poly dummies, clear of the high-po implant and rpm. The CTAT compensation (a 50 x 50 um MIM over fifteen 20 x 20 um MOS gates) fills the free ends of the NMOS rows. The n-well region, the NMOS region and the resistors each have their own guard ring, inside a substrate ring round the whole core. Every port is labelled on met3 at the top edge.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the main bench at tt and prints VREF on both ranges |
-| `make check` | runs the tests, rebuilds the gm/ID tables and runs `signoff run` on each configuration in signoff/ |
+| `make sim` | draws the core and runs the main bench at tt, printing VREF on both ranges |
+| `make layout` | draws the core into build/gds/nelda_core.gds |
+| `make plots` | redraws doc/layout.png from the GDS |
+| `make check` | runs the tests, rebuilds the gm/ID tables, draws the core and runs `signoff run` on signoff/nelda_core.toml and signoff/nelda_ref.toml |
+| `make crossings` | runs the block benches at the crossings of the specification's ranges, outside CI (about 20 min) |
+| `make resistors` | measures the kit's polysilicon resistors over temperature at the three corners |
 
-`make setup` makes the virtual environment under build/ with the pinned numpy, matplotlib and pytest, and both commands call it. `.ci/run` installs what the machine lacks and calls `make check`.
+`make setup` makes the virtual environment under build/ with the pinned numpy, matplotlib, pytest and gdstk, and every command calls it. `.ci/run` installs what the machine lacks and calls `make check`.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice and the sky130A kit under `$PDK_ROOT`. `signoff run` ends on one verdict line, and only SIGNOFF PASS is signed off. While a row or part stands in `signoff/pending` the run ends SIGNOFF OPEN and no release is cut.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. `signoff run` ends on one verdict line, and only SIGNOFF PASS is signed off. While a row or part stands in `signoff/pending` the run ends SIGNOFF OPEN and no release is cut.
+
+Decks that reach the core through nelda_ref probe its inner nets by their names in the flat extraction (`xdut.xcore.xptat_sr1`), because signoff maps schematic names only below a listed cell placed in the deck itself. These decks fail under `signoff sim --schematic`.
 
 ## Resistor choice
 
@@ -77,6 +114,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | resistor | sheet at tt (ohm/sq) | tc1 (1/K) | tc2 (1/K²) | spread at ss_cold, ff_hot |
 |---|---|---|---|---|
 | res_high_po_0p35 | 348 | 4.90e-4 | 1.18e-6 | +10.1 %, -11.7 % |
+| res_high_po_1p41 | 325 | 4.85e-4 | 1.17e-6 | +12.9 %, -14.0 % |
 | res_generic_po (W = 1 um) | 51.1 | 8.92e-4 | 8.44e-7 | +18.1 %, -14.6 % |
 | res_xhigh_po_0p35 | 2582 | -7e-7 | -2e-8 | +15.0 %, -15.0 % |
 
@@ -89,7 +127,7 @@ res_xhigh_po loses its temperature coefficient in ngspice (the model gives -2.47
 | res_generic_po | res_high_po | 0.313 | 5.0 | 3.4 | 8.5 |
 | res_generic_po | res_generic_po | 0.286 | 14.3 | 12.3 | 16.7 |
 
-R1 is res_generic_po and R2 and R3 are res_high_po, the pair with the least curvature. The cost is that R3/R1 becomes a ratio of two types, which moves with the passive corner. In the whole circuit this leaves 16.6 ppm/C at tt and 53.0 ppm/C at ss_cold (schematic, from the run above). The divider in nelda_fbdiv is res_high_po.
+R1 is res_generic_po and R2 and R3 are res_high_po, the pair with the least curvature. The cost is that R3/R1 becomes a ratio of two types, which moves with the passive corner. In the whole circuit this leaves 16.3 ppm/C at tt and 53.4 ppm/C at ss_cold (extracted core, from the CI run above). The divider in nelda_fbdiv is res_high_po.
 
 ## Folders
 
@@ -97,7 +135,9 @@ R1 is res_generic_po and R2 and R3 are res_high_po, the pair with the least curv
 |---|---|
 | cells/ | one SPICE subcircuit a block, hand-written |
 | benches/ | ngspice decks and the bench SAR DAC |
-| nelda/ | gm/ID tables and their generator, resistor characterisation, measurements |
-| signoff/ | the sign-off configuration, the copied locked limits and the pending list |
+| nelda/ | gm/ID tables and their generator, resistor characterisation, measurements, crossing runs |
+| signoff/ | the two sign-off configurations, the copied locked limits and the pending list |
+| layout/ | the gdstk script that draws nelda_core, and its plot |
+| crossings/ | the configuration of the crossing runs, kept out of signoff/ |
 | tests/ | pytest tests, test inputs (cases/), planted faults (faults/) |
-| doc/ | design review, design failures, resistor characterisation |
+| doc/ | design review, design failures, resistor characterisation, crossing runs, layout plot |
