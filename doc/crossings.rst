@@ -69,7 +69,7 @@ Rows held to the typical corner and the mismatch rows are left out. The row star
 
 The figures come from the schematics of nelda_amp, nelda_fbdiv and nelda_decap and from the layout of nelda_core, which signoff extracts with Magic from build/gds/nelda_core.gds. The benches kick and ptat instantiate nelda_startup and nelda_ptat directly and so simulate their schematics. The GDS file was the one already in build/gds, written by layout/nelda_core.py, and ``make build`` was not run again for these figures.
 
-The deck of bench decap has no supply, so it takes no supply sweep and its figure is the same at both supply ends. It is run once for each corner, because signoff refuses corners of unequal supply on such a deck in one call unless its row gives a reason.
+The deck of bench decap has no supply, so it takes no supply sweep and its figure is the same at both supply ends.
 
 Running
 -------
@@ -79,14 +79,11 @@ Running
 ::
 
     signoff sim crossings/nelda_crossings.toml startup kick ptat stab_buf headroom stab_ctat main psrr --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 --at vdd=1.62,1.98 -j 3 --out build/crossings/blocks
-    signoff sim crossings/nelda_crossings.toml decap --corner ss_cold --at temp=-40,85 -j 3 --out build/crossings/decap_ss_cold
-    signoff sim crossings/nelda_crossings.toml decap --corner ff_hot --at temp=-40,85 -j 3 --out build/crossings/decap_ff_hot
-    signoff sim crossings/nelda_crossings.toml decap --corner ss_rc_low --at temp=-40,85 -j 3 --out build/crossings/decap_ss_rc_low
-    signoff sim crossings/nelda_crossings.toml decap --corner ff_rc_high --at temp=-40,85 -j 3 --out build/crossings/decap_ff_rc_high
+    signoff sim crossings/nelda_crossings.toml decap --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 -j 3 --out build/crossings/decap
 
-``time make crossings`` took 9 min 47 s of wall time and 28 min 41 s of CPU, with at most three ngspice runs at once. The first command took 582 s and each decap command about 1 s.
+``time make crossings`` took 8 min 24 s of wall time and 24 min 34 s of CPU, with at most three ngspice runs at once. The first command took 502 s and the decap command 2 s.
 
-The runs were made at commit bd2ba91, with no uncommitted changes under cells/, layout/ or benches/. An earlier run of the same commands, before the start-up's sense pull-up got its cascode (XMC2), gave the same verdicts, and its figures differ from these by at most 0.2 us in startup_en and 0.03 dB in psrr_100k.
+The runs were made at commit b902165, with one uncommitted change under cells/, a comment in cells/nelda_startup.spice. A run at commit bd2ba91, which ran decap once for each corner, gave the same figures. An earlier run, before the start-up's sense pull-up got its cascode (XMC2), gave the same verdicts, and its figures differ from these by at most 0.2 us in startup_en and 0.03 dB in psrr_100k.
 
 Results
 -------

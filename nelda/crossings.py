@@ -24,11 +24,10 @@ CORNERS = {
 # the sign-off corners themselves come with the sweeps and are left out of the tables
 SIGNOFF_POINTS = {("ss_cold", -40, 1.62), ("ff_hot", 85, 1.98)}
 
-# the decap deck has no supply, so it takes no supply sweep, and it runs one corner at a time because
-# signoff refuses corners of unequal supply on it in one call unless row decap_low gives a reason
+# the decap deck has no supply, so it takes no supply sweep
 RUNS = [
     ("blocks", ["startup", "kick", "ptat", "stab_buf", "headroom", "stab_ctat", "main", "psrr"], list(CORNERS), SUPPLIES),
-    *((f"decap_{corner}", ["decap"], [corner], None) for corner in CORNERS),
+    ("decap", ["decap"], list(CORNERS), None),
 ]
 
 
@@ -111,9 +110,10 @@ def main():
         command, seconds, figures = run(name, benches, corners, supplies)
         total += seconds
         commands += [f"{name}, {seconds:.0f} s::", "", "    " + shlex.join(command), ""]
+        rows = specification(benches)
         for corner, temp, vdd in (point for point in points if point[0] in corners):
             where = f"{corner} temp={float(temp)}" + (f" vdd={vdd}" if supplies else "")
-            for row in specification(benches):
+            for row in rows:
                 value = figures.get((row["name"], where))
                 shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
                 line = (row["figure"].split(".")[0], row["name"], shown, limit_text(row), verdict(row, value))
