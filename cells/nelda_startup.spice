@@ -10,6 +10,7 @@ xmd ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.5
 
 * sense node: pull-up twice the pull-down
 * the pull-up is cascoded from vbpc like the mirror, so a core whose cascodes are off reads as idle
+* xmc2 at 2/1 um keeps the density of the mirror cascodes, so it sits at their vsg
 xmp2 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmc2 SENSE VBPC SC VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmn SENSE ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
