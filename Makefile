@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim check test signoff build layout plots tables resistors crossings clean
+.PHONY: setup sim check test signoff build layout plots datasheet tables resistors crossings clean
 
 setup: $(VENV)/.done
 
@@ -35,6 +35,11 @@ signoff: build
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# plots of the datasheet, from the runs of the last signoff run on nelda_ref
+datasheet: setup
+	$(PYTHON) -m nelda.datasheet --run build/signoff/nelda_ref --out doc
+	$(PYTHON) layout/plot.py
 
 check: test signoff
 

@@ -27,6 +27,8 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * 0.9 V range
 op
@@ -47,6 +49,7 @@ if $core_ok = 1
   meas ac psrr_dc_db find rej at=1
   meas ac psrr_100k_db find rej at=100k
   meas ac psrr_core_dc_db find rej_core at=1
+  wrdata psrr.txt rej
 else
   echo "core check failed on the 0.9 V range"
   echo "psrr_dc_db = failed"
@@ -72,6 +75,7 @@ if $core_ok = 1
   let rej_lo = -db(v(vref)/v(vdd))
   meas ac psrr_dc_lo_db find rej_lo at=1
   meas ac psrr_100k_lo_db find rej_lo at=100k
+  wrdata psrr_lo.txt rej_lo
 else
   echo "core check failed on the 0.6 V range"
   echo "psrr_dc_lo_db = failed"

@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* core check at 27 C
+* core check at the corner's temperature
 op
 let core_vr1_mv = v(xdut.xcore.xptat_sr1)*1000
 let core_vcore_mv = v(xdut.vcore)*1000

@@ -152,3 +152,13 @@ Probes of the core's inner nets after extraction
 ------------------------------------------------
 
 Once the core was simulated from its extraction, tc, psrr, startup, mismatch and stab_buf lost their core check, because ngspice could not find V(R1) under its schematic name (``xdut.xcore.xptat.sr1``) and every run was void. signoff maps schematic names onto the flat extraction only below an instance of a listed cell placed in the deck itself, as in stab_ctat and headroom. These decks reach the core through nelda_ref, which is not listed because a listed parent hides the core's layout, or through a subcircuit of the bench. They now probe the extraction's own names (``xdut.xcore.xptat_sr1``, ``xctat_na``, ``xptat_vnc``), which is also how the node sets reach those nets. Under ``--schematic`` these decks stop on the first probe, and that fails the run.
+
+Model block runs without node sets
+----------------------------------
+
+For part of the model's development the block runs were written with an empty ``.nodeset`` line, because an edit that moved the node-set text into a function dropped its body. The runs still landed on the running state, since the operating point of the PTAT, CTAT and summing blocks converges there even without node sets and even from node sets at zero current (scratch runs at every corner, V(R1) 52.8 to 81.4 mV). The line was restored, and a test now checks that every node set reaches the deck.
+
+Kick fault that never starts the core
+-------------------------------------
+
+The first slip tried for the model's planted fault tied the kick's gate to Q1 in place of Q2. The kick is then off while the core is idle and on once it runs, so after power-up the core never left zero current (main gave 0.2 mV at tt). An operating point from node sets still finds the running state with the kick on (V(R1) 99 mV at tt), so only a transient bench shows this slip. The planted fault ties the gate to ENB instead, copied from the line of XMKEN above it, which keeps the kick on whenever EN is high in every kind of run.
