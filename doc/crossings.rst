@@ -85,6 +85,8 @@ Running
 
 The runs were made at commit b902165, with one uncommitted change under cells/, a comment in cells/nelda_startup.spice. A run at commit bd2ba91, which ran decap once for each corner, gave the same figures. An earlier run, before the start-up's sense pull-up got its cascode (XMC2), gave the same verdicts, and its figures differ from these by at most 0.2 us in startup_en and 0.03 dB in psrr_100k.
 
+The benches added with the model (model, noise and modes) have not been run at the crossings. The cells and the layout are unchanged since these runs, and of the benches run here only psrr has changed, by two lines that write its sweeps to a file.
+
 Results
 -------
 

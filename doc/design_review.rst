@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification, and concrete cases were worked through it by calculation from the kit's model cards. Nothing was simulated in that reading. A second reading of the plan added two cases (R2-1 and R2-2). Each case below held for the plan as it was read. The last column gives what the covering run prints now, in the whole ``signoff run signoff/nelda_ref.toml`` of the CI run of commit bd2ba91 at tt, ss_cold and ff_hot, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
+The plan was read against the specification, and concrete cases were worked through it by calculation from the kit's model cards. Nothing was simulated in that reading. A second reading of the plan added two cases (R2-1 and R2-2). Each case below held for the plan as it was read. The last column gives what the covering run prints now, in the whole ``signoff run signoff/nelda_ref.toml`` of the CI run of commit acb6c17 at tt, ss_cold and ff_hot, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ The plan was read against the specification, and concrete cases were worked thro
      - medium
      - The settle measurement fails when the final lies outside the range's window or still moves by more than 0.1 % over the last 20 us, gives 0 when already in band and never goes negative. ripple and dac check that the reference mean is inside the window and print the VDD pin's peak-to-peak and the DAC charge.
      - tests of nelda/measure.py; rows ramp, startup, ripple, dac
-     - 65 tests pass; vdd_pp_mv 50.28 to 50.29 mV, dac_charge_pc 0.74 to 0.92 pC
+     - the 47 tests of nelda/measure.py pass (139 in the whole suite); vdd_pp_mv 50.28 to 50.29 mV, dac_charge_pc 0.74 to 0.92 pC
    * - DR-5
      - The model's block runs have no start-up, so the bare PTAT loop can converge to its zero-current state.
      - medium
-     - Block decks carry node sets from the whole circuit, and the model command checks the core current and exits non-zero on a failed run.
-     - comes with the model (pending)
-     - not built yet
+     - Block decks carry node sets from the whole circuit at the same corner and temperature, and the model command checks V(R1) after every operating point and exits non-zero when it lies outside 42 to 108 mV.
+     - row model_ptat_slope (bench model); tests/cases/model_blocks_off.patch, which ties the PTAT block's EN low in a copy (recorded run outside CI)
+     - the block runs' PTAT slope matches the whole circuit's within 0.0042 to 0.0078 %. With EN of the PTAT block tied low, ``signoff sim signoff/nelda_ref.toml model --corner tt`` exits 1 with V(R1) at 0.0 mV. Scratch runs of the block decks without node sets landed on the running state at every corner and block temperature, and so did one from node sets at zero current (ss_cold, 27 C), so in this design the node sets guard a case that did not arise
    * - DR-6
      - With VG joined to VX inside the drawn core, stab_ctat could only probe the stripped schematic.
      - medium
@@ -89,7 +89,7 @@ The plan was read against the specification, and concrete cases were worked thro
 Review of the drawn core
 ------------------------
 
-A review of the plan for the drawn core and the model, read before either was built, added the cases below. Nothing was simulated in that reading. DR3-2 concerns the model and comes with it.
+A review of the plan for the drawn core and the model, read before either was built, added the cases below. Nothing was simulated in that reading.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,14 @@ A review of the plan for the drawn core and the model, read before either was bu
      - A circuit fault planted only in a schematic of the core stops reaching the simulation once the core is simulated from its layout, so ctat_no_compensation would leave pm_ctat met.
      - high
      - The fault removes the 55 pF at NA (the MIM and the fifteen MOS gates) from cells/nelda_ctat.spice and from layout/nelda_core.py alike, and its ``build`` line redraws the core, so LVS still matches and the slip is simulated.
-     - fault ctat_no_compensation (fails = "spec:pm_ctat") in the whole run
-     - caught on the extracted core at every corner, pm_deg -77.2, -79.7 and -76.2 deg at tt, ss_cold and ff_hot
+     - faults ctat_no_compensation (fails = "spec:pm_ctat") and kick_never_releases (fails = "spec:model") in the whole run
+     - ctat_no_compensation caught on the extracted core at every corner, pm_deg -77.2, -79.7 and -76.2 deg at tt, ss_cold and ff_hot. kick_never_releases (the kick's gate on ENB in place of Q2, in the schematic and the layout, LVS matched) caught by row model at every corner, err_mv 168.4, 127.2 and 201.2 mV at tt, ss_cold and ff_hot
+   * - DR3-2
+     - Taking the model's mirror ratios and offset from the whole circuit at 27 C fits the model to the transistors there, so any slip that scales the core current at 27 C is fitted away.
+     - high
+     - Every parameter of nelda/model.py comes from block runs of the listed schematics: V(R1), VGS6 and the mirror ratios from operating points of nelda_ptat, nelda_ctat and nelda_sum at -40, 27 and 85 C, the divider gain and the buffer's offset from nelda_amp, nelda_fbdiv and nelda_decap with INP forced, and the resistor coefficients from runs of each resistor string inside the model command. The whole circuit only gives node sets and the curve that the model is compared with.
+     - row model at every corner; fault kick_never_releases
+     - err_mv 0.42, 0.83 and 0.76 mV at tt, ss_cold and ff_hot; the fault moves the transistors and not the model, and is caught
    * - DR3-3
      - R1 among R2 and R3 gains no tracking and a generic unit under the high-po implant and rpm extracts as high-po. R2 and R3 had units of 32.14 and 33.9 um and could not be interdigitated.
      - medium

@@ -156,7 +156,7 @@ Once the core was simulated from its extraction, tc, psrr, startup, mismatch and
 Model block runs without node sets
 ----------------------------------
 
-For part of the model's development the block runs were written with an empty ``.nodeset`` line, because an edit that moved the node-set text into a function dropped its body. The runs still landed on the running state, since the operating point of the PTAT, CTAT and summing blocks converges there even without node sets and even from node sets at zero current (scratch runs at every corner, V(R1) 52.8 to 81.4 mV). The line was restored, and a test now checks that every node set reaches the deck.
+For part of the model's development the block runs were written with an empty ``.nodeset`` line, because an edit that moved the node-set text into a function dropped its body. The runs still landed on the running state, since the operating point of the PTAT, CTAT and summing blocks converges there without node sets (scratch runs at every corner and block temperature, V(R1) 52.8 to 81.4 mV) and, in the one run tried, from node sets at zero current (ss_cold, 27 C). The line was restored, and a test now checks that every node set reaches the deck.
 
 Kick fault that never starts the core
 -------------------------------------

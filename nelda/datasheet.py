@@ -81,8 +81,8 @@ def figure():
 
 def finish(fig, axes, path, label, source):
     axes.grid(True, which="both", linewidth=0.3, alpha=0.5)
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.text(0.01, 0.01, f"{label}, {source}", fontsize=5.5, color="0.3")
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    fig.text(0.01, 0.01, f"{label}\n{source}", fontsize=5.5, color="0.3")
     fig.savefig(path)
     plt.close(fig)
 
@@ -123,7 +123,7 @@ def vref_temp(spec, path, label):
 
     without = [corner for corner, (model, _) in curves.items() if model is None]
     if not without:
-        source = f"model from block runs, transistors on the {EXTRACTED}"
+        source = f"model from schematic block runs, transistors on the {EXTRACTED}"
     elif len(without) == len(curves):
         source = f"{EXTRACTED}, bench tc only (no model run)"
     else:
@@ -249,7 +249,7 @@ def noise(spec, path, label):
     axes.set_ylabel("output noise (V/sqrt(Hz))")
     axes.set_title("Output noise density at VREF", fontsize=9)
     legend(axes)
-    finish(fig, axes, path, label, f"{EXTRACTED}, estimate from ngspice .noise")
+    finish(fig, axes, path, label, f"whole on the {EXTRACTED}, estimate from schematics, ngspice .noise")
 
 
 # range change and enable pulse

@@ -1,6 +1,6 @@
 # nelda-ref
 
-nelda-ref is a MOS-only current-mode voltage reference on SKY130 (sky130A, nfet_01v8 and pfet_01v8) for the 10-bit SAR ADC of a low-power receiver. A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a 0.45 V core voltage. A two-stage buffer gains it by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D, PTAT, CTAT and reference generator), moved from its 0.18 μm process to SKY130 and given a buffer, a range pin and an enable pin. The core (start-up, PTAT, CTAT and summing stage) is drawn by a gdstk script and simulated from its extracted layout. The buffer, divider and decoupling are still schematics.
+nelda-ref is a MOS-only current-mode voltage reference on SKY130 (sky130A, nfet_01v8 and pfet_01v8) for the 10-bit SAR ADC of a low-power receiver. A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a 0.45 V core voltage. A two-stage buffer gains it by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D, PTAT, CTAT and reference generator), moved from its 0.18 μm process to SKY130 and given a buffer, a range pin and an enable pin. The core (start-up, PTAT, CTAT and summing stage) is drawn by a gdstk script and simulated from its extracted layout. The buffer, divider and decoupling are still schematics. A Python model built from block runs follows the extracted output over temperature within 0.83 mV at every corner. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  VDD ─────┬──────────────┬───────────────────┬──────────────────────────┐
@@ -31,7 +31,7 @@ EN and RANGE are CMOS levels of VDD. Each block makes its own complement with on
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nelda_ref.toml` of CI at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C), in the CI run of commit bd2ba91. In every deck that holds the core, nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance. nelda_amp, nelda_fbdiv and nelda_decap are simulated from their schematics (kit devices with junction areas and estimated wire loads), and rows kick and iptat come from block benches of the nelda_startup and nelda_ptat schematics. The source column says which. signoff's own table marks every row "met on the schematic", because each of these decks still holds at least one block that is not drawn. The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
+The figures below come from the whole `signoff run signoff/nelda_ref.toml` of CI at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C), in the CI run of commit acb6c17. In every deck that holds the core, nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance. nelda_amp, nelda_fbdiv and nelda_decap are simulated from their schematics (kit devices with junction areas and estimated wire loads), and rows kick and iptat come from block benches of the nelda_startup and nelda_ptat schematics. The source column says which. signoff's own table marks every row "met on the schematic", because each of these decks still holds at least one block that is not drawn. The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The figures below come from the whole `signoff run signoff/nelda_ref.toml` of CI
 | pm_ctat, CTAT loop phase margin | at least 60 deg | 63.7 deg | ff_hot | extracted core | met |
 | startup_en, settling from the enable edge | at most 50 us | 32.0 us | ss_cold, 1.62 V | extracted core | met |
 | startup_slow, settling after a 1 ms supply ramp | at most 50 us | 0 us | every corner | extracted core | met |
-| model, model against the output over temperature | at most 3 mV | none | | | pending, the model is not built yet |
+| model, model against the 0.9 V output, -40 to 85 C | at most 3 mV | 0.83 mV | ss_cold | model from schematic block runs, against the extracted core | met (0.42 mV at tt, 0.76 mV at ff_hot) |
 | tc_typ (stretch) | at most 90 ppm/C | 16.3 ppm/C | tt | extracted core | met |
 | psrr_100k (stretch) | at least 25 dB | 31.0 dB | ss_cold | extracted core | met (35.1 dB at tt, 38.4 dB at ff_hot) |
 
@@ -70,17 +70,19 @@ The project's own rows, from the design review and the block runs:
 | mismatch_start, every sample's V(R1) | 42 to 108 mV | 51.9 to 82.0 mV | ss_cold, ff_hot | extracted core |
 | idd_off, supply current with EN low | at most 1000 nA | 53.5 nA | ff_hot | extracted core |
 | zero_state_release, start-up out of the zero-current state | at most 50 us | 1.29 us | ss_cold, 30 samples | extracted core |
+| model_ptat_slope, PTAT slope of the model's block run against the whole circuit | at most 1 % | 0.0078 % | ff_hot | schematic block run against the extracted core |
+| noise_estimate, block estimate over the whole circuit's noise, 10 Hz to 1 MHz | 0.8 to 1.25 | 0.991 to 0.992 | ff_hot, ss_cold | .noise of schematic blocks against the extracted core |
+| range_down, settling after RANGE falls | at most 50 us | 4.53 us | ss_cold | extracted core |
+| range_up, settling after RANGE rises | at most 50 us | 4.86 us | ss_cold | extracted core |
+| reenable, settling after EN rises from 50 us low | at most 50 us | 31.8 us | ss_cold | extracted core |
 
 signoff/nelda_core.toml holds the drawn core to its own row vcore, the core voltage with the amplifier as its load: 447.5 to 452.5 mV against 405 to 495 mV, on the extraction at every corner.
 
-The planted faults are caught: ctat_no_compensation (the 55 pF at NA left out of the schematic and the drawn core) gives a negative phase margin in stab_ctat at every corner, and layout_open_mirror_contact (the only via of mirror unit XM3's drain left out) fails LVS. The crossings of the supply, temperature and passive corners that sign-off does not simulate are run by `make crossings` and recorded in doc/crossings.rst. Every row is met there, with the least margin in tail_headroom (54.7 mV at ss, low passives, -40 C and 1.62 V).
+The planted faults are caught: ctat_no_compensation (the 55 pF at NA left out of the schematic and the drawn core) gives a negative phase margin in stab_ctat at every corner, kick_never_releases (the kick's gate tied to ENB in place of Q2, in the schematic and the drawn core) lifts the transistors' output while the model's block runs, which hold no start-up, stay where they were, so row model fails at every corner with err_mv 127.2 to 201.2 mV, and layout_open_mirror_contact (the only via of mirror unit XM3's drain left out) fails LVS. The crossings of the supply, temperature and passive corners that sign-off does not simulate are run by `make crossings` and recorded in doc/crossings.rst. Every row is met there, with the least margin in tail_headroom (54.7 mV at ss, low passives, -40 C and 1.62 V).
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations) took 14 min 54 s of wall time on 8 cores. Its last lines print the open items of `signoff/pending`:
+The output noise at tt is 40.9 uV rms from 0.1 to 10 Hz and 304 uV rms from 10 Hz to 1 MHz (.noise of the whole circuit on the extracted core, an estimate because ngspice's devices are silent in transient). The datasheet gives the densities, the block estimate and the other corners.
 
-```
-nelda_ref:spec:model       the model bench is not written yet: nelda/model.py and its block runs at each corner do not exist, so the row has no figure
-fault_model                the planted start-up kick that never releases, caught by the model row, comes with the model
-```
+The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations) took 18 min 16 s of wall time on 8 cores. `signoff/pending` is empty, and both configurations end SIGNOFF PASS.
 
 ## Layout
 
@@ -97,6 +99,7 @@ The rows run from top to bottom: the PMOS mirror (M3, M4, M9, M10 and the two ha
 | `make sim` | draws the core and runs the main bench at tt, printing VREF on both ranges |
 | `make layout` | draws the core into build/gds/nelda_core.gds |
 | `make plots` | redraws doc/layout.png from the GDS |
+| `make datasheet` | redraws the datasheet's plots in doc/ from the runs of the last `signoff run signoff/nelda_ref.toml`, and doc/layout.png |
 | `make check` | runs the tests, rebuilds the gm/ID tables, draws the core and runs `signoff run` on signoff/nelda_core.toml and signoff/nelda_ref.toml |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges, outside CI (about 20 min) |
 | `make resistors` | measures the kit's polysilicon resistors over temperature at the three corners |
@@ -135,9 +138,9 @@ R1 is res_generic_po and R2 and R3 are res_high_po, the pair with the least curv
 |---|---|
 | cells/ | one SPICE subcircuit a block, hand-written |
 | benches/ | ngspice decks and the bench SAR DAC |
-| nelda/ | gm/ID tables and their generator, resistor characterisation, measurements, crossing runs |
+| nelda/ | gm/ID tables and their generator, resistor characterisation, measurements, the model and its noise estimate, datasheet plots, crossing runs |
 | signoff/ | the two sign-off configurations, the copied locked limits and the pending list |
 | layout/ | the gdstk script that draws nelda_core, and its plot |
 | crossings/ | the configuration of the crossing runs, kept out of signoff/ |
 | tests/ | pytest tests, test inputs (cases/), planted faults (faults/) |
-| doc/ | design review, design failures, resistor characterisation, crossing runs, layout plot |
+| doc/ | datasheet and its plots, design review, design failures, resistor characterisation, crossing runs |
