@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from nelda import spice
+from nelda.resistors import fit_tc, resistance_factor
 from nelda.measure import MeasureError, Table, box_tc
 
 TEMP_LOW, TEMP_HIGH, TEMP_REF = -40.0, 85.0, 27.0
@@ -81,8 +82,10 @@ def quadratic(temps, values):
 
 # whole circuit
 
+WHOLE = ".param range=1\n" + PINS + "xdut vdd 0 en range vref nelda_ref\n" + WHOLE_GUESS
+
+
 def whole_deck(setup):
-    body = (".param range=1\n" + PINS + "xdut vdd 0 en range vref nelda_ref\n" + WHOLE_GUESS)
     vectors = " ".join(f"v({node})" for node in NODESETS)
     control = [
         f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} {WHOLE_STEP:g}",
@@ -93,7 +96,7 @@ def whole_deck(setup):
         "wrdata whole_lo.dat v(vref) v(xdut.vcore) v(xdut.xcore.xptat_sr1)",
     ]
     return deck("nelda_ref over temperature, transistors with the extracted core", setup.includes(True),
-                body, control)
+                WHOLE, control)
 
 
 def run_whole(setup):
@@ -123,24 +126,26 @@ xdecap vref 0 nelda_decap
 """
 
 
+# the buffer's input forced to the summing block's own output, after a first op
+FORCE_INPUT = ["let vcore_block = v(vcore)", "alterparam vinp = $&vcore_block", "reset", "op"]
+
+
 def nodeset_line(nodesets):
     return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in nodesets.items())
 
 
+def block_body(nodesets):
+    return ".param range=1 vinp=0.45\n" + PINS + BLOCKS + nodeset_line(nodesets)
+
+
 def block_deck(setup, temp, nodesets):
-    body = ".param range=1 vinp=0.45\n" + PINS + BLOCKS + nodeset_line(nodesets)
     control = [
         f"option temp={temp:g}",
         "op",
         "let i10 = @m.xsum.xm10c.msky130_fd_pr__pfet_01v8[id]",
         "let i11 = @m.xsum.xm11c.msky130_fd_pr__pfet_01v8[id]",
         "wrdata core.dat v(xptat.sr1) v(vg) v(vcore) i10 i11",
-
-        # the buffer's input forced to the summing block's own output
-        "let vcore_block = v(vcore)",
-        "alterparam vinp = $&vcore_block",
-        "reset",
-        "op",
+        *FORCE_INPUT,
         "wrdata buffer_hi.dat v(inp) v(fb) v(vref) v(xptat.sr1)",
         "alterparam range = 0",
         "reset",
@@ -148,7 +153,7 @@ def block_deck(setup, temp, nodesets):
         "wrdata buffer_lo.dat v(inp) v(fb) v(vref) v(xptat.sr1)",
     ]
     return deck(f"nelda blocks at {temp:g} C, no start-up, node sets from the whole circuit",
-                setup.includes(False), body, control)
+                setup.includes(False), block_body(nodesets), control)
 
 
 def check_running(what, vr1):
@@ -220,8 +225,7 @@ def resistor_deck(setup, strings, bias):
         f"dc temp {TEMP_LOW:g} {TEMP_HIGH:g} 5",
         "wrdata resistors.dat " + " ".join(f"i(v{name})" for name in strings),
     ]
-    return deck("resistor strings of the core over temperature", [str(setup.header.resolve())],
-                "\n".join(body), control)
+    return deck("resistor strings of the core over temperature", setup.models(), "\n".join(body), control)
 
 
 def run_resistors(setup, bias):
@@ -231,19 +235,13 @@ def run_resistors(setup, bias):
     spice.run(resistor_deck(setup, strings, bias), folder, outputs=["resistors.dat"])
     data = spice.read(folder / "resistors.dat")
 
-    fits = {}
-    for name in strings:
-        resistance = bias[name] / np.abs(data[f"i(v{name})"])
-        delta = data["temp-sweep"] - TEMP_REF
-        second, first, value = np.polyfit(delta, resistance, 2)
-        fits[name] = (value, first / value, second / value)
-    return fits
+    return {name: fit_tc(data["temp-sweep"], bias[name] / np.abs(data[f"i(v{name})"]), TEMP_REF)
+            for name in strings}
 
 
 def resistance(fit, temps):
     value, tc1, tc2 = fit
-    delta = np.asarray(temps, float) - TEMP_REF
-    return value * (1 + tc1 * delta + tc2 * delta ** 2)
+    return value * resistance_factor(temps, tc1, tc2)
 
 
 # the model
@@ -309,6 +307,9 @@ class Setup:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise ModelError(f"missing {path}")
+
+    def models(self):
+        return [str(self.header.resolve())]
 
     def includes(self, whole):
         paths = [self.header, self.netlist]

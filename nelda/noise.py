@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from nelda import spice
-from nelda.model import (BLOCKS, NODESETS, PINS, WHOLE_GUESS, ModelError, check_running, command_setup, deck,
-                         nodeset_line, single, write_csv)
+from nelda.model import (FORCE_INPUT, NODESETS, WHOLE, ModelError, block_body, check_running, command_setup,
+                         deck, single, write_csv)
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -259,8 +259,8 @@ def resistor_deck(setup):
     for name in RESISTORS:
         control += [f"noise v({name}) i{name} dec 10 10 100k", "setplot previous",
                     f"wrdata resistor_{name}.dat onoise_spectrum"]
-    return deck("one unit of each poly resistor of the core, fed from a current source",
-                [str(setup.header.resolve())], "\n".join(body), control)
+    return deck("one unit of each poly resistor of the core, fed from a current source", setup.models(),
+                "\n".join(body), control)
 
 
 def thermal_ratio(freq, density, resistance, temp):
@@ -286,7 +286,6 @@ def run_resistors(setup):
 # whole circuit
 
 def whole_deck(setup):
-    body = ".param range=1\n" + PINS + "xdut vdd 0 en range vref nelda_ref\n" + WHOLE_GUESS
     control = [
         "op",
         "wrdata whole_op.dat " + " ".join(f"v({net})" for net in NODESETS),
@@ -300,7 +299,7 @@ def whole_deck(setup):
         "write whole_noise.raw",
     ]
     return deck("nelda_ref output noise, transistors with the extracted core", setup.includes(True),
-                body, control)
+                WHOLE, control)
 
 
 def run_whole(setup):
@@ -326,15 +325,9 @@ def run_whole(setup):
 
 def block_deck(setup, point):
     nodesets = {block: point[f"v({net})"] for net, block in NODESETS.items()}
-    body = ".param range=1 vinp=0.45\n" + PINS + BLOCKS + nodeset_line(nodesets)
     control = [
         "op",
-
-        # the buffer's input forced to the summing block's own output
-        "let vcore_block = v(vcore)",
-        "alterparam vinp = $&vcore_block",
-        "reset",
-        "op",
+        *FORCE_INPUT,
         "wrdata blocks_op.dat v(xptat.sr1) v(vcore) v(inp) v(vref)",
         *CONTROL_NOISE,
 
@@ -355,7 +348,7 @@ def block_deck(setup, point):
         "wrdata gain.dat gain",
     ]
     return deck("nelda blocks without the start-up, node sets from the whole circuit", setup.includes(False),
-                body, control)
+                block_body(nodesets), control)
 
 
 def run_blocks(setup, point):
