@@ -24,7 +24,7 @@ xdecap VREF 0 nelda_decap
 XCdac VREF 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * node sets as in the other operating-point benches. Without them, mismatch samples 12 and 30 at tt land the core on its zero-current state.
-.nodeset v(xcore.vbn)=0.5 v(xcore.vbp)={vdd-1.15} v(vg)=0.52 v(xcore.xctat.na)=0.9 v(xcore.vcp)={vdd-1.15} v(xcore.vbpc)={vdd-1.3} v(xcore.xptat.vnc)=0.85 v(vcore)=0.45 v(vref)=0.9
+.nodeset v(xcore.vbn)=0.5 v(xcore.vbp)={vdd-1.15} v(vg)=0.52 v(xcore.na)=0.9 v(xcore.vcp)={vdd-1.15} v(xcore.vbpc)={vdd-1.3} v(xcore.xptat.vnc)=0.85 v(vcore)=0.45 v(vref)=0.9
 
 .control
 set num_threads=1

@@ -30,10 +30,10 @@ xlv VSUP 0 VREFLV FBLV stab_copy vinj=1 iinj=0
 xli VSUP 0 VREFLI FBLI stab_copy vinj=0 iinj=1
 
 * node sets as in the other operating-point benches, by the flat names of the extracted core
-.nodeset v(xhv.xcore.vbn)=0.5 v(xhv.xcore.vbp)={vdd-1.15} v(xhv.vg)=0.52 v(xhv.xcore.xctat_na)=0.9 v(xhv.xcore.vcp)={vdd-1.15} v(xhv.xcore.vbpc)={vdd-1.3} v(xhv.xcore.xptat_vnc)=0.85 v(xhv.vcore)=0.45 v(vrefhv)=0.9
-.nodeset v(xhi.xcore.vbn)=0.5 v(xhi.xcore.vbp)={vdd-1.15} v(xhi.vg)=0.52 v(xhi.xcore.xctat_na)=0.9 v(xhi.xcore.vcp)={vdd-1.15} v(xhi.xcore.vbpc)={vdd-1.3} v(xhi.xcore.xptat_vnc)=0.85 v(xhi.vcore)=0.45 v(vrefhi)=0.9
-.nodeset v(xlv.xcore.vbn)=0.5 v(xlv.xcore.vbp)={vdd-1.15} v(xlv.vg)=0.52 v(xlv.xcore.xctat_na)=0.9 v(xlv.xcore.vcp)={vdd-1.15} v(xlv.xcore.vbpc)={vdd-1.3} v(xlv.xcore.xptat_vnc)=0.85 v(xlv.vcore)=0.45 v(vreflv)=0.6
-.nodeset v(xli.xcore.vbn)=0.5 v(xli.xcore.vbp)={vdd-1.15} v(xli.vg)=0.52 v(xli.xcore.xctat_na)=0.9 v(xli.xcore.vcp)={vdd-1.15} v(xli.xcore.vbpc)={vdd-1.3} v(xli.xcore.xptat_vnc)=0.85 v(xli.vcore)=0.45 v(vrefli)=0.6
+.nodeset v(xhv.xcore.vbn)=0.5 v(xhv.xcore.vbp)={vdd-1.15} v(xhv.vg)=0.52 v(xhv.xcore.na)=0.9 v(xhv.xcore.vcp)={vdd-1.15} v(xhv.xcore.vbpc)={vdd-1.3} v(xhv.xcore.xptat_vnc)=0.85 v(xhv.vcore)=0.45 v(vrefhv)=0.9
+.nodeset v(xhi.xcore.vbn)=0.5 v(xhi.xcore.vbp)={vdd-1.15} v(xhi.vg)=0.52 v(xhi.xcore.na)=0.9 v(xhi.xcore.vcp)={vdd-1.15} v(xhi.xcore.vbpc)={vdd-1.3} v(xhi.xcore.xptat_vnc)=0.85 v(xhi.vcore)=0.45 v(vrefhi)=0.9
+.nodeset v(xlv.xcore.vbn)=0.5 v(xlv.xcore.vbp)={vdd-1.15} v(xlv.vg)=0.52 v(xlv.xcore.na)=0.9 v(xlv.xcore.vcp)={vdd-1.15} v(xlv.xcore.vbpc)={vdd-1.3} v(xlv.xcore.xptat_vnc)=0.85 v(xlv.vcore)=0.45 v(vreflv)=0.6
+.nodeset v(xli.xcore.vbn)=0.5 v(xli.xcore.vbp)={vdd-1.15} v(xli.vg)=0.52 v(xli.xcore.na)=0.9 v(xli.xcore.vcp)={vdd-1.15} v(xli.xcore.vbpc)={vdd-1.3} v(xli.xcore.xptat_vnc)=0.85 v(xli.vcore)=0.45 v(vrefli)=0.6
 
 .control
 set num_threads=1

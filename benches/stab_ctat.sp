@@ -32,7 +32,7 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 vprobe vx vg dc 0 ac {vinj}
 iprobe 0 vx dc 0 ac {iinj}
 
-.nodeset v(xcore.vbn)=0.5 v(xcore.vbp)={vdd-1.15} v(vg)=0.52 v(xcore.xctat.na)=0.9 v(xcore.vcp)={vdd-1.15} v(xcore.vbpc)={vdd-1.3} v(xcore.xptat.vnc)=0.85 v(vcore)=0.45 v(vref)=0.9
+.nodeset v(xcore.vbn)=0.5 v(xcore.vbp)={vdd-1.15} v(vg)=0.52 v(xcore.na)=0.9 v(xcore.vcp)={vdd-1.15} v(xcore.vbpc)={vdd-1.3} v(xcore.xptat.vnc)=0.85 v(vcore)=0.45 v(vref)=0.9
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 * Nets inside the drawn core go by their names in its flat extraction (xdut.xcore.xptat_sr1 for sr1 of
 * xptat): signoff maps schematic probe names only through listed cells, and nelda_ref is left unlisted so
 * that the core's layout stays in use. Under --schematic these probes do not resolve and the run fails.
-.nodeset v(xdut.xcore.vbn)=0.5 v(xdut.xcore.vbp)={vdd-1.15} v(xdut.vg)=0.52 v(xdut.xcore.xctat_na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} v(xdut.xcore.xptat_vnc)=0.85 v(xdut.vcore)=0.45 v(vref)=0.9
+.nodeset v(xdut.xcore.vbn)=0.5 v(xdut.xcore.vbp)={vdd-1.15} v(xdut.vg)=0.52 v(xdut.xcore.na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} v(xdut.xcore.xptat_vnc)=0.85 v(xdut.vcore)=0.45 v(vref)=0.9
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt nelda_ctat VDD VSS EN VBP VBPC VG VX VCP
+.subckt nelda_ctat VDD VSS EN VBP VBPC VG VX VCP NA
 
 * enable
 xinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -41,13 +41,15 @@ xr1_5 R1_4 R1_5 sky130_fd_pr__res_generic_po w=2 l=195
 xr1_6 R1_5 VSS sky130_fd_pr__res_generic_po w=2 l=195
 
 * pmos mirror unit, 160 um2 at gm/ID 10.5 (pfet table, L = 8) because the mirror errors dominate the output mismatch
-* cascodes at gm/ID 17 sit 0.19 V below the unit's vsg, so the bias below keeps the unit saturated
+* the cascodes' body effect leaves their vsg only about 0.1 V under the unit's, so the unit's vsd comes mostly from rb below
 xm3 D3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm3c VBP VBPC D3 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm4 D4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm4c VBN VBPC D4 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* cascode bias: a half-unit diode at the mirror's density less 150 mV across rb, so the mirror keeps vsd over its vdsat when its devices sit in weak inversion at ss_cold
+* cascode bias: a half-unit diode at the mirror's density less 225 mV across rb
+* the ctat units share it while carrying less current per unit at -40 C (1.65 against 2.36 uA), and 24 units keep
+* them 80 mV over vdsat at ss_cold, where 16 units left 40 mV
 xmcb VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
 xmcd CBD CBD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xrb_1 CBD RB_1 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
@@ -65,7 +67,15 @@ xrb_12 RB_11 RB_12 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
 xrb_13 RB_12 RB_13 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
 xrb_14 RB_13 RB_14 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
 xrb_15 RB_14 RB_15 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
-xrb_16 RB_15 VBPC VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_16 RB_15 RB_16 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_17 RB_16 RB_17 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_18 RB_17 RB_18 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_19 RB_18 RB_19 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_20 RB_19 RB_20 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_21 RB_20 RB_21 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_22 RB_21 RB_22 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_23 RB_22 RB_23 VSS sky130_fd_pr__res_high_po_0p35 l=6.75
+xrb_24 RB_23 VBPC VSS sky130_fd_pr__res_high_po_0p35 l=6.75
 
 * ibp, 1 uA ptat bias for the amplifier
 xmib IBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16

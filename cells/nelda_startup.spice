@@ -1,4 +1,4 @@
-.subckt nelda_startup VDD VSS EN VBP VBPC VBN
+.subckt nelda_startup VDD VSS EN VBP VBPC VBN VX NA BYP
 
 * enable
 xinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -29,4 +29,28 @@ xi2n Q2 Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.4
 * kick, series pmos keeps it off while disabled
 xmken NK ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmk VBN Q2 NK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* ctat loop start: a vbp copy holds sn high until vx nears vgs6
+* xls2 sinks about twenty times xls1's current at m6's vgs, so sn falls about 100 mV of vx before the loop settles,
+* far enough below it that the loop's own undershoot does not fire the kick again
+xls1 SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xls2 SN VX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xlsc SN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlip SK SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlin SK SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* na start current, a ptat copy of about 10 uA at ss_cold switched by sk, charges the 55 pF in about 4 us where m5 alone took 20 us
+xlka NKA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlkb NA SK NKA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* filter bypass: bd sits at vdd while disabled and while the loop starts, then a vbn copy lets it fall,
+* and two inverters turn it into a clean release of byp 10 to 15 us later
+xbe BD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbk BD SK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbd BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbc VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xb1p BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xb1n BDB BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xb2p BYP BDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xb2n BYP BDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends nelda_startup

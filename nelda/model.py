@@ -33,18 +33,19 @@ NODESETS = {
     "xdut.xcore.xptat_d4": "xptat.d4",
     "xdut.xcore.xptat_vnc": "xptat.vnc",
     "xdut.xcore.xptat_cbd": "xptat.cbd",
-    "xdut.xcore.xctat_na": "xctat.na",
+    "xdut.xcore.na": "na",
     "xdut.xcore.xctat_s7": "xctat.s7",
     "xdut.xcore.xctat_d5": "xctat.d5",
     "xdut.xcore.xctat_d8": "xctat.d8",
     "xdut.xcore.xctat_d9": "xctat.d9",
     "xdut.xcore.xsum_d10": "xsum.d10",
     "xdut.xcore.xsum_d11": "xsum.d11",
+    "xdut.xcore.xsum_vr3": "xsum.vr3",
 }
 
 # first guesses for the whole circuit, as in the benches
 WHOLE_GUESS = (".nodeset v(xdut.xcore.vbn)=0.5 v(xdut.xcore.vbp)={vdd-1.15} v(xdut.vg)=0.52 "
-               "v(xdut.xcore.xctat_na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} "
+               "v(xdut.xcore.na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} "
                "v(xdut.xcore.xptat_vnc)=0.85 v(xdut.vcore)=0.45 v(vref)=0.9")
 
 # resistor strings: block, instance prefix
@@ -117,8 +118,8 @@ def run_whole(setup):
 
 # the core's blocks without the start-up, and the buffer with its input forced from a source
 BLOCKS = """xptat vdd 0 en vbp vbpc vbn ibp nelda_ptat
-xctat vdd 0 en vbp vbpc vg vg vcp nelda_ctat
-xsum vdd 0 vbp vbpc vcp vcore nelda_sum
+xctat vdd 0 en vbp vbpc vg vg vcp na nelda_ctat
+xsum vdd 0 vbp vbpc vcp 0 vcore nelda_sum
 vinp inp 0 {vinp}
 xamp vdd 0 en ibp inp fb vref nelda_amp
 xdiv vdd 0 range vref fb nelda_fbdiv
