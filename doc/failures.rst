@@ -162,3 +162,23 @@ Kick fault that never starts the core
 -------------------------------------
 
 The first slip tried for the model's planted fault tied the kick's gate to Q1 in place of Q2. The kick is then off while the core is idle and on once it runs, so after power-up the core never left zero current (main gave 0.2 mV at tt). An operating point from node sets still finds the running state with the kick on (V(R1) 99 mV at tt), so only a transient bench shows this slip. The planted fault ties the gate to ENB instead, copied from the line of XMKEN above it, which keeps the kick on whenever EN is high in every kind of run.
+
+CTAT loop start that oscillated
+-------------------------------
+
+The first start current into NA was a PTAT copy of W = 20 um, L = 0.5 um, switched on while a sense node saw VX under the running VGS of M6 by about 18 mV (the sense NMOS at twice M6's current density). At ss_cold it charged the 55 pF at NA past its operating point before VX responded, M6 then emptied NA, VX fell back under the threshold and the kick fired again: a relaxation oscillation of NA between 0 and 0.97 V that never settled (scratch run of the schematic, enable edge at 20 us, 100 us long). The sense NMOS now sinks about twenty times the pull-up's current at M6's VGS, so the kick stops about 100 mV of VX before the loop settles, and the start current is a W = 4 um, L = 1 um copy (about 10 uA at ss_cold). Widening it to 8 um saved 0.6 us on the 10 us ramp at ss_cold but fired the kick two or three times at tt and ff_hot, as did moving the threshold further with a 40 um sense device, so 4 um was kept.
+
+Filter bypass released too early
+--------------------------------
+
+The bypass across the filter resistor was first driven straight from a capacitor that a VBN copy discharges once the CTAT loop's kick stops. Its gate fell linearly from VDD, so the switch was only weakly on while the loop was still settling, and it opened 3 to 6 us after the kick. VCORE was left 4 to 9 mV below VR3 at tt and ff_hot, and with the filter's time constant the output crept back over some 100 us, at the edge of the 1 % band. The delay node now drives two inverters, so the switch (W = 4 um) stays fully on until VR3 has settled and then opens at once, 10 to 15 us after the kick, with VCORE within 0.2 mV of VR3 at the three corners.
+
+Filter of 2 Mohm and 27 pF
+--------------------------
+
+A filter of forty 0.35 um poly units (2 Mohm) into 27 pF of MOS gate and MIM left 58 uV rms of core and filter noise at tt but put the 10 us supply ramp at ss_cold and 1.62 V at 24.3 us, because R3 must charge the whole filter capacitor through the bypass (65 kohm times 27 pF). The filter is now sixty units (3.0 Mohm) into 22 pF, which keeps the pole near 2.4 kHz and the noise at the same level with a shorter charge. The start on the 10 us ramp at that corner is 24.1 us on the schematic, and it is set mostly by the buffer's slewing of the 1 nF decoupling in its last 2 us.
+
+Headroom of the CTAT mirror units
+---------------------------------
+
+With 16 units in RB (150 mV below the half-unit diode) the CTAT mirror units M8, M9 and M11 kept 40 mV of VSD over VDSAT at ss_cold (bench core_headroom), against 73 mV for the PTAT units. They share VBPC while carrying less current per unit at -40 C, and their cascodes' body effect leaves the cascode VSG only about 0.1 V under the unit's. RB now has 24 units (225 mV), which gives 79 mV to the CTAT units and 112 mV to the PTAT units at ss_cold, with every cascode still 0.58 V or more over its VDSAT.
