@@ -24,6 +24,10 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 * that the core's layout stays in use. Under --schematic these probes do not resolve and the run fails.
 .nodeset v(xdut.xcore.vbn)=0.5 v(xdut.xcore.vbp)={vdd-1.15} v(xdut.vg)=0.52 v(xdut.xcore.xctat_na)=0.9 v(xdut.xcore.vcp)={vdd-1.15} v(xdut.xcore.vbpc)={vdd-1.3} v(xdut.xcore.xptat_vnc)=0.85 v(xdut.vcore)=0.45 v(vref)=0.9
 
+* At the default reltol of 1e-3 the sweep lands some points up to 0.3 mV off the curve after gmin stepping;
+* 1e-5 keeps every point within 5 uV of a far tighter run (doc/failures.rst).
+.options reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale

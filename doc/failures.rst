@@ -162,3 +162,48 @@ Kick fault that never starts the core
 -------------------------------------
 
 The first slip tried for the model's planted fault tied the kick's gate to Q1 in place of Q2. The kick is then off while the core is idle and on once it runs, so after power-up the core never left zero current (main gave 0.2 mV at tt). An operating point from node sets still finds the running state with the kick on (V(R1) 99 mV at tt), so only a transient bench shows this slip. The planted fault ties the gate to ENB instead, copied from the line of XMKEN above it, which keeps the kick on whenever EN is high in every kind of run.
+
+Temperature sweeps at default tolerance
+---------------------------------------
+
+The whole-circuit temperature sweeps (bench tc and the model's whole-circuit run) ran at ngspice's default tolerance, reltol = 1e-3. At ss_cold the point at 40 C sat 0.30 mV off the curve that a tight tolerance gives, and the box TC and the model's error were read from such a curve. Each step of a ``dc temp`` sweep is solved from the one before, often through gmin stepping, and the solver stops once every node moves by less than 0.1 % of its value between iterations. At VREF that band is about 0.9 mV wide, so a point can land anywhere within a fraction of a millivolt.
+
+Scratch copies of the tc deck of ``signoff sim signoff/nelda_ref.toml tc --corner ss_cold --out build/sim_tc_ss`` (and of tt and ff_hot) were run in ngspice with the options below. Each is compared with reltol = 1e-6, vntol = 1e-9 and abstol = 1e-15 by the largest move of any point of v(vref) from -40 to 85 C in 5 C steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options
+     - tt
+     - ss_cold
+     - ff_hot
+     - run time (s), tt, ss_cold, ff_hot
+   * - default (reltol = 1e-3)
+     - 0.187 mV at 20 C
+     - 0.299 mV at 40 C
+     - 0.208 mV at 20 C
+     - 8.5, 7.6, 6.6
+   * - reltol = 1e-4
+     -
+     - 0.029 mV at 25 C
+     -
+     - 7.5 at ss_cold
+   * - reltol = 1e-5
+     - under 0.001 mV
+     - 0.0006 mV
+     - 0.0044 mV
+     - 7.8, 8.0, 7.3
+   * - reltol = 1e-6, vntol = 1e-9, abstol = 1e-15
+     - reference
+     - reference
+     - reference
+     - 7.9, 6.0, 7.5
+
+Tightening vntol to 1e-8 and abstol to 1e-14 beside reltol = 1e-4 changed nothing, and gmin = 1e-15 on the reference moved no point by more than 0.002 mV. The tolerance costs no run time: two more runs at ss_cold took 6.7 s each at the default and 6.3 and 6.6 s at reltol = 1e-5.
+
+Both sweeps now carry ``.options reltol=1e-5``. It is a deck line rather than an option in ``.control``, because the model's sweep of the 0.6 V range follows a ``reset``, which drops options set in ``.control``. With it the box TC of bench tc is 15.90, 53.58 and 26.10 ppm/C at tt, ss_cold and ff_hot, against 16.30, 53.43 and 27.51 ppm/C at the default tolerance.
+
+Block runs at the header's temperature
+--------------------------------------
+
+A ``reset`` in ngspice restores the deck's own options and drops an ``option temp`` set in ``.control`` before it, so the model's buffer operating points (after the input is forced to VCORE, and after the change to the 0.6 V range) ran at the corner's ``.temp`` and not at the block temperature. At tt every buffer run was at 27 C, so the gain and offset at -40 and 85 C were those of 27 C. Every block run now sets its temperature again after each ``reset``, and the model and the noise estimate read the temperature of every analysis back from the log (``Doing analysis at TEMP = ...``) and stop when one differs from its target or when an analysis is missing.

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,9 @@ TEMP_LOW, TEMP_HIGH, TEMP_REF = -40.0, 85.0, 27.0
 BLOCK_TEMPS = (-40.0, 27.0, 85.0)
 SWEEP_STEP = 1.0
 WHOLE_STEP = 5.0
+
+# ops of a block run: core, buffer on the 0.9 V range, buffer on the 0.6 V range
+BLOCK_ANALYSES = 3
 
 # core check: the drop across r1 within a factor of 2 of its design value
 VR1_LOW, VR1_HIGH = 0.042, 0.108
@@ -84,6 +88,10 @@ def quadratic(temps, values):
 
 WHOLE = ".param range=1\n" + PINS + "xdut vdd 0 en range vref nelda_ref\n" + WHOLE_GUESS
 
+# At the default reltol a sweep point can land 0.3 mV off the curve after gmin stepping. A deck line
+# rather than an option in .control, so that it outlives the reset between the ranges.
+WHOLE_OPTIONS = ".options reltol=1e-5"
+
 
 def whole_deck(setup):
     vectors = " ".join(f"v({node})" for node in NODESETS)
@@ -96,7 +104,7 @@ def whole_deck(setup):
         "wrdata whole_lo.dat v(vref) v(xdut.vcore) v(xdut.xcore.xptat_sr1)",
     ]
     return deck("nelda_ref over temperature, transistors with the extracted core", setup.includes(True),
-                WHOLE, control)
+                WHOLE + "\n" + WHOLE_OPTIONS, control)
 
 
 def run_whole(setup):
@@ -126,8 +134,17 @@ xdecap vref 0 nelda_decap
 """
 
 
-# the buffer's input forced to the summing block's own output, after a first op
-FORCE_INPUT = ["let vcore_block = v(vcore)", "alterparam vinp = $&vcore_block", "reset", "op"]
+def set_temperature(temp):
+    return f"option temp={temp:g}"
+
+
+def force_input(temp):
+    """The buffer's input forced to the summing block's own output, after a first op.
+
+    reset drops an option temp set in .control and falls back to the header's .temp, so the
+    temperature is set again before the op.
+    """
+    return ["let vcore_block = v(vcore)", "alterparam vinp = $&vcore_block", "reset", set_temperature(temp), "op"]
 
 
 def nodeset_line(nodesets):
@@ -140,15 +157,16 @@ def block_body(nodesets):
 
 def block_deck(setup, temp, nodesets):
     control = [
-        f"option temp={temp:g}",
+        set_temperature(temp),
         "op",
         "let i10 = @m.xsum.xm10c.msky130_fd_pr__pfet_01v8[id]",
         "let i11 = @m.xsum.xm11c.msky130_fd_pr__pfet_01v8[id]",
         "wrdata core.dat v(xptat.sr1) v(vg) v(vcore) i10 i11",
-        *FORCE_INPUT,
+        *force_input(temp),
         "wrdata buffer_hi.dat v(inp) v(fb) v(vref) v(xptat.sr1)",
         "alterparam range = 0",
         "reset",
+        set_temperature(temp),
         "op",
         "wrdata buffer_lo.dat v(inp) v(fb) v(vref) v(xptat.sr1)",
     ]
@@ -172,8 +190,9 @@ def run_blocks(setup, whole, temp):
                 for net, block in NODESETS.items()}
 
     folder = setup.folder / f"blocks_{temp:g}"
-    spice.run(block_deck(setup, temp, nodesets), folder,
-              outputs=["core.dat", "buffer_hi.dat", "buffer_lo.dat"])
+    log = spice.run(block_deck(setup, temp, nodesets), folder,
+                    outputs=["core.dat", "buffer_hi.dat", "buffer_lo.dat"])
+    spice.check_temperatures(log, temp, BLOCK_ANALYSES, f"block run at {temp:g} C", ModelError)
     core = single(folder / "core.dat")
     high = single(folder / "buffer_hi.dat")
     low = single(folder / "buffer_lo.dat")
@@ -307,6 +326,16 @@ class Setup:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise ModelError(f"missing {path}")
+
+    def temperature(self):
+        """The corner's temperature, the last .temp line of the header."""
+        temps = re.findall(r"^\.temp\s+(\S+)", self.header.read_text(), re.IGNORECASE | re.MULTILINE)
+        if not temps:
+            raise ModelError(f"{self.header} sets no .temp")
+        try:
+            return float(temps[-1])
+        except ValueError:
+            raise ModelError(f"{self.header} sets .temp {temps[-1]!r}") from None
 
     def models(self):
         return [str(self.header.resolve())]

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from nelda import spice
-from nelda.model import (FORCE_INPUT, NODESETS, WHOLE, ModelError, block_body, check_running, command_setup,
-                         deck, single, write_csv)
+from nelda.model import (NODESETS, WHOLE, ModelError, block_body, check_running, command_setup, deck,
+                         force_input, set_temperature, single, write_csv)
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -29,20 +29,26 @@ RESISTORS = {
 }
 
 # groups of the block runs by block and instance name, None taking the rest of the block
+# The filter of nelda_sum (series resistor units, capacitors and bypass switch) is a group of its own, so
+# that mirrors and r3 keep only the mirror outputs and R3.
 GROUPS = [
     ("ptat_gen", "xptat", r"xm1|xm2[a-z]|xr1_\d+"),
     ("ptat_bias", "xptat", None),
     ("ctat", "xctat", None),
     ("mirrors", "xsum", r"xm1[01].*"),
     ("r3", "xsum", r"xr3_\d+"),
+    ("filter", "xsum", r"xrf_\d+|xcf.*|xmbyp.*"),
     ("buffer", "xamp", None),
     ("buffer", "xdiv", None),
     ("buffer", "xdecap", None),
 ]
-GROUP_NAMES = ["ptat_gen", "ptat_bias", "ctat", "mirrors", "r3", "buffer", "bench"]
+GROUP_NAMES = ["ptat_gen", "ptat_bias", "ctat", "mirrors", "r3", "filter", "buffer", "bench"]
 WHOLE_GROUPS = {"xcore": "core", "xamp": "buffer", "xdiv": "buffer", "xdecap": "buffer"}
 
 CONTROL_NOISE = ["set sqrnoise", "set filetype=ascii"]
+
+# analyses of each run, each of which must run at the corner's temperature
+ANALYSES = {"resistors": 1 + len(RESISTORS), "whole": 2, "blocks": 5}
 
 NOTE = ("note: noise figures are estimates from ngspice .noise (its devices are silent in transient and "
         "it has no periodic noise analysis)")
@@ -223,13 +229,6 @@ def grouped(totals, classify, names):
     return groups
 
 
-def run_temperature(log):
-    temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
-    if len(temps) != 1:
-        raise NoiseError(f"the run's temperature cannot be read from its log ({sorted(temps)})")
-    return temps.pop()
-
-
 def simulate(text, folder, outputs):
     log = spice.run(text, folder, outputs=outputs)
 
@@ -271,8 +270,9 @@ def thermal_ratio(freq, density, resistance, temp):
 def run_resistors(setup):
     folder = setup.folder / "resistors"
     outputs = ["resistor_op.dat"] + [f"resistor_{name}.dat" for name in RESISTORS]
+    temp = setup.temperature()
     log = simulate(resistor_deck(setup), folder, outputs)
-    temp = run_temperature(log)
+    spice.check_temperatures(log, temp, ANALYSES["resistors"], "resistor run", NoiseError)
     bias = spice.read(folder / "resistor_op.dat")
 
     ratios = {}
@@ -304,7 +304,8 @@ def whole_deck(setup):
 
 def run_whole(setup):
     folder = setup.folder / "whole"
-    simulate(whole_deck(setup), folder, ["whole_op.dat", "whole_noise.raw", "whole_total.dat"])
+    log = simulate(whole_deck(setup), folder, ["whole_op.dat", "whole_noise.raw", "whole_total.dat"])
+    spice.check_temperatures(log, setup.temperature(), ANALYSES["whole"], "whole-circuit run", NoiseError)
     point = single(folder / "whole_op.dat")
     check_running("whole circuit", point["v(xdut.xcore.xptat_sr1)"])
 
@@ -323,11 +324,12 @@ def run_whole(setup):
 
 # block runs
 
-def block_deck(setup, point):
+def block_deck(setup, point, temp):
     nodesets = {block: point[f"v({net})"] for net, block in NODESETS.items()}
     control = [
+        set_temperature(temp),
         "op",
-        *FORCE_INPUT,
+        *force_input(temp),
         "wrdata blocks_op.dat v(xptat.sr1) v(vcore) v(inp) v(vref)",
         *CONTROL_NOISE,
 
@@ -354,7 +356,9 @@ def block_deck(setup, point):
 def run_blocks(setup, point):
     folder = setup.folder / "blocks"
     outputs = ["blocks_op.dat", "core_noise.raw", "buffer_noise.raw", "gain.dat"]
-    simulate(block_deck(setup, point), folder, outputs)
+    temp = setup.temperature()
+    log = simulate(block_deck(setup, point, temp), folder, outputs)
+    spice.check_temperatures(log, temp, ANALYSES["blocks"], "block run", NoiseError)
     block = single(folder / "blocks_op.dat")
     check_running("block run", block["v(xptat.sr1)"])
 
@@ -392,10 +396,12 @@ def figures(ratios, point, block, freq, whole, whole_groups, total, groups):
     band = BANDS[SHARE_BAND]
     values.append(("noise_est_ratio", rms(freq, total, band) / rms(freq, whole, band)))
 
-    # shares of the 10 Hz to 1 MHz power, of the estimate by group and of the whole circuit by block
+    # shares of the 10 Hz to 1 MHz power and rms, of the estimate by group and of the whole circuit by block
     power = integrate(freq, total, *band)
-    values += [(f"share_{name}_pct", integrate(freq, groups[name], *band) / power * 100)
-               for name in GROUP_NAMES]
+    for name in GROUP_NAMES:
+        part = integrate(freq, groups[name], *band)
+        values.append((f"share_{name}_pct", part / power * 100))
+        values.append((f"share_{name}_uv", np.sqrt(part) * 1e6))
     power = integrate(freq, whole, *band)
     values += [(f"whole_share_{name}_pct", integrate(freq, density, *band) / power * 100)
                for name, density in whole_groups.items()]

@@ -81,6 +81,8 @@ def header(corner, temp=None, mismatch=False, seed=1):
     return "\n".join(text) + "\n"
 
 
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
 ERROR_LINE = re.compile(r"^\s*(error|.*simulation interrupted|.*could not find a valid modelname)",
                         re.IGNORECASE)
 
@@ -111,6 +113,26 @@ def run(deck_text, folder, name="deck", outputs=()):
         if not (folder / output).is_file():
             raise SpiceError(f"ngspice wrote no {output}, see {log}")
     return text
+
+
+def analysis_temperatures(log):
+    """Temperature of each analysis of a run, in the order of its log."""
+    try:
+        return [float(value) for value in TEMPERATURE_LINE.findall(log)]
+    except ValueError:
+        raise SpiceError("a temperature in the log is not a number") from None
+
+
+def check_temperatures(log, target, count, what, error=SpiceError):
+    """Every analysis of a run at its target, so that a reset cannot fall back to the deck's own temperature."""
+    temps = analysis_temperatures(log)
+    if len(temps) != count:
+        raise error(f"{what}: the log gives the temperature of {len(temps)} analyses, not {count}")
+    wrong = [temp for temp in temps if abs(temp - target) > 1e-6]
+    if wrong:
+        ran = ", ".join(f"{temp:g}" for temp in wrong)
+        raise error(f"{what}: analyses ran at {ran} C, not at {target:g} C")
+    return temps
 
 
 def read(path):

@@ -114,3 +114,105 @@ def test_core_check_window():
 def test_node_sets_carry_every_value():
     line = model.nodeset_line({"vbn": 0.5, "xptat.sr1": 0.0677})
     assert line == ".nodeset v(vbn)=0.5 v(xptat.sr1)=0.0677"
+
+
+# block runs into the model's parameters
+
+def block_run(vr1, vgs6, a_p=1.0, a_c=2.0, fits=None, offset=0.001):
+    fits = fits or flat_fits()
+    high = {"v(vref)": 0.9, "v(fb)": 0.45, "v(inp)": (0.9 - offset) / 2}
+    low = {"v(vref)": 0.6, "v(fb)": 0.45, "v(inp)": (0.6 - offset) * 3 / 4}
+    return {"vr1": vr1, "vgs6": vgs6, "vcore": 0.45, "i10": a_p * vr1 / fits["r1"][0],
+            "i11": a_c * vgs6 / fits["r2"][0], "high": high, "low": low}
+
+
+def test_parameters_of_known_block_runs():
+    blocks = [block_run(0.05, 0.55), block_run(0.068, 0.5), block_run(0.08, 0.46)]
+    table = model.parameters(blocks, flat_fits())
+    assert table["vr1"] == pytest.approx([0.05, 0.068, 0.08])
+    assert table["vgs6"] == pytest.approx([0.55, 0.5, 0.46])
+    assert table["a_p"] == pytest.approx(np.ones(3))
+    assert table["a_c"] == pytest.approx(np.full(3, 2.0))
+    assert table["gain_high"] == pytest.approx(np.full(3, 2.0))
+    assert table["gain_low"] == pytest.approx(np.full(3, 4 / 3))
+    assert table["offset_high"] == pytest.approx(np.full(3, 0.001))
+    assert table["offset_low"] == pytest.approx(np.full(3, 0.001))
+
+
+def test_model_returns_the_block_runs_output():
+    # vcore = r3 (a_p vr1 / r1 + a_c vgs6 / r2) at each block temperature, and vref = 2 vcore + offset
+    fits = flat_fits()
+    blocks = [block_run(vr1, vgs6, a_p=0.98, a_c=2.03, fits=fits)
+              for vr1, vgs6 in ((0.05, 0.55), (0.068, 0.5), (0.08, 0.46))]
+    result = model.evaluate(model.parameters(blocks, fits), fits, np.array(model.BLOCK_TEMPS))
+    vcore = [60e3 * (0.98 * run["vr1"] / 30e3 + 2.03 * run["vgs6"] / 200e3) for run in blocks]
+    assert result["vcore"] == pytest.approx(vcore)
+    assert result["high"] == pytest.approx(2 * np.array(vcore) + 0.001)
+    assert result["low"] == pytest.approx(4 / 3 * np.array(vcore) + 0.001)
+
+
+# block deck as written
+
+def fake_whole():
+    temps = np.arange(-40.0, 86.0, 5.0)
+    whole = {"temp-sweep": temps}
+    for index, net in enumerate(model.NODESETS):
+        whole[f"v({net})"] = 0.1 + 0.05 * index + 1e-4 * temps
+    return whole
+
+
+def fake_run(temps, captured):
+    def run(text, folder, outputs=()):
+        captured.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "core.dat").write_text("v(xptat.sr1) v(vg) v(vcore) i10 i11\n0.068 0.5 0.45 2.3e-6 5e-6\n")
+        for name in ("buffer_hi.dat", "buffer_lo.dat"):
+            (folder / name).write_text("v(inp) v(fb) v(vref) v(xptat.sr1)\n0.45 0.45 0.9 0.068\n")
+        return "".join(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n" for temp in temps)
+    return run
+
+
+@pytest.fixture
+def setup(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text(".temp 27\n")
+    return model.Setup(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", tmp_path)
+
+
+def test_node_sets_reach_the_block_deck(setup, monkeypatch):
+    captured = []
+    monkeypatch.setattr(model.spice, "run", fake_run([-40.0] * model.BLOCK_ANALYSES, captured))
+    whole = fake_whole()
+    model.run_blocks(setup, whole, -40.0)
+
+    lines = [line for line in captured[0].splitlines() if line.startswith(".nodeset")]
+    assert len(lines) == 1
+    written = dict(pair.split("=") for pair in lines[0].split()[1:])
+    assert len(written) == len(model.NODESETS)
+    for net, block in model.NODESETS.items():
+        expected = float(np.interp(-40.0, whole["temp-sweep"], whole[f"v({net})"]))
+        assert float(written[f"v({block})"]) == pytest.approx(expected, rel=1e-5)
+
+
+def test_block_deck_sets_its_temperature_after_every_reset(setup):
+    text = model.block_deck(setup, 85.0, {"vbn": 0.5})
+    control = text.split(".control")[1].splitlines()
+    resets = [index for index, line in enumerate(control) if line == "reset"]
+    assert len(resets) == 2
+    assert control.count("option temp=85") == 3
+    for index in resets:
+        assert control[index + 1] == "option temp=85"
+
+
+def test_block_run_at_the_header_temperature_fails(setup, monkeypatch):
+    # the buffer's ops after a reset at the header's 27 C in place of -40 C
+    monkeypatch.setattr(model.spice, "run", fake_run([-40.0, 27.0, 27.0], []))
+    with pytest.raises(model.ModelError, match="ran at 27, 27 C, not at -40 C"):
+        model.run_blocks(setup, fake_whole(), -40.0)
+
+
+def test_header_temperature(setup, tmp_path):
+    assert setup.temperature() == 27.0
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    with pytest.raises(model.ModelError, match="sets no .temp"):
+        setup.temperature()

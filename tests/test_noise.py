@@ -118,15 +118,6 @@ def test_thermal_ratio():
     assert noise.thermal_ratio(freq, density / 2, resistance, temp) == pytest.approx(0.5, rel=1e-9)
 
 
-def test_run_temperature():
-    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nDoing analysis at TEMP = -40.000000 and TNOM"
-    assert noise.run_temperature(log) == -40
-    with pytest.raises(noise.NoiseError, match="temperature"):
-        noise.run_temperature("No. of Data Rows : 1\n")
-    with pytest.raises(noise.NoiseError, match="temperature"):
-        noise.run_temperature("Doing analysis at TEMP = 27.0\nDoing analysis at TEMP = 85.0\n")
-
-
 # rawfiles
 
 def test_read_raw(tmp_path):
@@ -213,6 +204,11 @@ def test_device_totals_without_summary():
     ("m.xsum.xm10c.msky130_fd_pr__pfet_01v8", "mirrors"),
     ("m.xsum.xm11a.msky130_fd_pr__pfet_01v8", "mirrors"),
     ("r.xsum.xr3_9.x0.rbody", "r3"),
+    ("r.xsum.xrf_12.x0.rbody", "filter"),
+    ("m.xsum.xmbyp.msky130_fd_pr__pfet_01v8", "filter"),
+    ("m.xsum.xmbypb.msky130_fd_pr__nfet_01v8", "filter"),
+    ("m.xsum.xcf3.msky130_fd_pr__nfet_01v8", "filter"),
+    ("r.xsum.xr3f_1.x0.rbody", "bench"),
     ("m.xamp.xminp1.msky130_fd_pr__pfet_01v8", "buffer"),
     ("r.xdiv.xru4.x0.rbody", "buffer"),
     ("m.xdecap.xmcap.msky130_fd_pr__nfet_01v8", "buffer"),
@@ -246,6 +242,28 @@ def test_estimate():
     assert groups["ptat_gen"] == pytest.approx(gain ** 2 * np.array([4e-14, 1e-15]) + 1e-17)
     assert groups["buffer"] == pytest.approx([2e-14, 5e-16])
     assert groups["ctat"] == pytest.approx([0, 0])
+
+
+def test_shares_in_percent_and_rms():
+    freq = grid()
+    white = np.full(len(freq), 1e-16)
+    groups = {name: white * 0 for name in noise.GROUP_NAMES}
+    groups["r3"] = white * 3
+    groups["filter"] = white
+    total = sum(groups.values())
+    point = {"v(xdut.xcore.xptat_sr1)": 0.068}
+    block = {"v(xptat.sr1)": 0.068}
+    values = dict(noise.figures({}, point, block, freq, total, {"core": total}, total, groups))
+
+    band = 1e6 - 10
+    assert values["share_r3_pct"] == pytest.approx(75)
+    assert values["share_filter_pct"] == pytest.approx(25)
+    assert values["share_mirrors_pct"] == 0
+    assert values["share_r3_uv"] == pytest.approx(math.sqrt(3e-16 * band) * 1e6)
+    assert values["share_filter_uv"] == pytest.approx(math.sqrt(1e-16 * band) * 1e6)
+    assert sum(values[f"share_{name}_uv"] ** 2 for name in noise.GROUP_NAMES) == pytest.approx(
+        values["noise_est_10_1m_uv"] ** 2)
+    assert values["whole_share_core_pct"] == pytest.approx(100)
 
 
 # deck and command
