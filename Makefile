@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim check test signoff build layout plots datasheet tables resistors crossings clean
+.PHONY: setup sim check test signoff antenna build layout plots datasheet tables resistors crossings clean
 
 setup: $(VENV)/.done
 
@@ -25,6 +25,9 @@ build: layout
 layout: setup
 	$(PYTHON) layout/nelda_core.py
 
+antenna: layout
+	$(PYTHON) -m nelda.antenna --gds build/gds --out build/antenna
+
 plots: layout
 	$(PYTHON) layout/plot.py
 
@@ -41,7 +44,12 @@ datasheet: setup
 	$(PYTHON) -m nelda.datasheet --run build/signoff/nelda_ref --out doc
 	$(PYTHON) layout/plot.py
 
-check: test signoff
+# sign-off runs even when the antenna check fails, so that both results are seen, and check fails at the end
+check: test
+	@status=0; \
+	$(MAKE) --no-print-directory antenna || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 tables: setup
 	$(PYTHON) -m nelda.gmid

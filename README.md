@@ -82,7 +82,7 @@ The planted faults are caught: ctat_no_compensation (the 55 pF at NA left out of
 
 The output noise at tt is 40.9 uV rms from 0.1 to 10 Hz and 304 uV rms from 10 Hz to 1 MHz (.noise of the whole circuit on the extracted core, an estimate because ngspice's devices are silent in transient). The datasheet gives the densities, the block estimate and the other corners.
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations) took 18 min 16 s of wall time on 8 cores. `signoff/pending` is empty, and both configurations end SIGNOFF PASS.
+The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations) took 18 min 16 s of wall time on 8 cores. `signoff/pending` was empty then, and both configurations ended SIGNOFF PASS. It now holds the antenna check (see Layout).
 
 ## Layout
 
@@ -92,6 +92,8 @@ The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations
 
 The rows run from top to bottom: the PMOS mirror (M3, M4, M9, M10 and the two halves of M11 as one interdigitated array of 20/8 um finger pairs, with the half units M5 and M8 at its ends and dummies beyond them), the PMOS cascodes and start-up logic, three NMOS rows that hold M1 at the centre of a 3 x 3 array with the eight units of M2 around it, and the resistor array. R2 (31 units) and R3 (9 units, spread so that both centroids fall at the middle) share one array of 30 um res_high_po_1p41 units with a dummy at each end. R1 stands apart in its own column of six 2 x 195 um res_generic_po units between bare-poly dummies, clear of the high-po implant and rpm. The CTAT compensation (a 50 x 50 um MIM over fifteen 20 x 20 um MOS gates) fills the free ends of the NMOS rows. The n-well region, the NMOS region and the resistors each have their own guard ring, inside a substrate ring round the whole core. Every port is labelled on met3 at the top edge.
 
+signoff checks no antennas, so `make antenna` runs Magic's antenna check on every drawn GDS (today build/gds/nelda_core.gds) and fails on any violation. The core has one, the gate of xoffa on xctat.ENB (met3, ratio 3741 against a limit of 2721). Until the layout is mended, it stands in `signoff/pending` and `make check` fails.
+
 ## Commands
 
 | command | what it does |
@@ -100,7 +102,8 @@ The rows run from top to bottom: the PMOS mirror (M3, M4, M9, M10 and the two ha
 | `make layout` | draws the core into build/gds/nelda_core.gds |
 | `make plots` | redraws doc/layout.png from the GDS |
 | `make datasheet` | redraws the datasheet's plots in doc/ from the runs of the last `signoff run signoff/nelda_ref.toml`, and doc/layout.png |
-| `make check` | runs the tests, rebuilds the gm/ID tables, draws the core and runs `signoff run` on signoff/nelda_core.toml and signoff/nelda_ref.toml |
+| `make check` | runs the tests, the antenna check, rebuilds the gm/ID tables, draws the core and runs `signoff run` on signoff/nelda_core.toml and signoff/nelda_ref.toml, and fails if any of them fails |
+| `make antenna` | runs Magic's antenna check on every GDS under build/gds/, printing each violation |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges, outside CI (about 20 min) |
 | `make resistors` | measures the kit's polysilicon resistors over temperature at the three corners |
 
