@@ -58,6 +58,9 @@ Each row of a block is judged on the shortest bench that prints its figure.
    * - nelda_sum, nelda_fbdiv
      - main
      - vref, vref_lo
+   * - nelda_ref
+     - ramp
+     - ramp_1us, ramp_10us
    * - nelda_core
      - psrr
      - psrr_dc, psrr_100k (stretch)
@@ -78,14 +81,23 @@ Running
 
 ::
 
-    signoff sim crossings/nelda_crossings.toml startup kick ptat stab_buf headroom stab_ctat main psrr --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 --at vdd=1.62,1.98 -j 3 --out build/crossings/blocks
+    signoff sim crossings/nelda_crossings.toml startup kick ptat stab_buf headroom stab_ctat main psrr ramp --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 --at vdd=1.62,1.98 -j 3 --out build/crossings/blocks
     signoff sim crossings/nelda_crossings.toml decap --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 -j 3 --out build/crossings/decap
 
 ``time make crossings`` took 8 min 24 s of wall time and 24 min 34 s of CPU, with at most three ngspice runs at once. The first command took 502 s and the decap command 2 s.
 
 The runs were made at commit b902165, with one uncommitted change under cells/, a comment in cells/nelda_startup.spice. A run at commit bd2ba91, which ran decap once for each corner, gave the same figures. An earlier run, before the start-up's sense pull-up got its cascode (XMC2), gave the same verdicts, and its figures differ from these by at most 0.2 us in startup_en and 0.03 dB in psrr_100k.
 
-The benches added with the model (model, noise and modes) have not been run at the crossings. The cells and the layout are unchanged since these runs, and of the benches run here only psrr has changed, by two lines that write its sweeps to a file.
+The bench ramp was added to the first command after these runs and has not yet been run at every crossing. A run of it alone at ss_rc_low and -40 C settled within 24.8 and 22.7 us after the 1 us ramp and 32.6 and 29.9 us after the 10 us ramp, at 1.62 and 1.98 V. The benches added with the model (model, noise and modes) have not been run at the crossings. The cells and the layout are unchanged since these runs, and of the benches run here only psrr has changed, by two lines that write its sweeps to a file.
+
+Mismatch at one crossing
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing tables hold no mismatch. One bench can be run with mismatch samples at one crossing, by default 30 samples at ss_rc_low, -40 C and 1.62 V, where the tail headroom is least::
+
+    build/venv/bin/python -m nelda.crossings --bench stab_buf --samples 30 --jobs 2
+
+Each sample's figures are read from its run folder, and a sample whose log holds an ngspice error counts as one without figures. For every row judged on the bench, the sample with the least margin is reported, in build/crossings/samples_BENCH_CORNER.rst. The command exits 1 when a row is missed, when a sample gives no figure, or when fewer samples than asked for were run.
 
 Results
 -------

@@ -1,12 +1,17 @@
 """Block benches at the crossings of the specification's ranges, outside sign-off."""
 
+import argparse
 import csv
+import re
 import shlex
+import shutil
 import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+from nelda.spice import ERROR_LINE
 
 CONFIG = "crossings/nelda_crossings.toml"
 OUT = Path("build/crossings")
@@ -24,9 +29,13 @@ CORNERS = {
 # the sign-off corners themselves come with the sweeps and are left out of the tables
 SIGNOFF_POINTS = {("ss_cold", -40, 1.62), ("ff_hot", 85, 1.98)}
 
+# a figure as a bench or its post prints it
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
 # the decap deck has no supply, so it takes no supply sweep
 RUNS = [
-    ("blocks", ["startup", "kick", "ptat", "stab_buf", "headroom", "stab_ctat", "main", "psrr"], list(CORNERS), SUPPLIES),
+    ("blocks", ["startup", "kick", "ptat", "stab_buf", "headroom", "stab_ctat", "main", "psrr", "ramp"], list(CORNERS),
+     SUPPLIES),
     ("decap", ["decap"], list(CORNERS), None),
 ]
 
@@ -63,16 +72,21 @@ def verdict(row, value):
     return "missed stretch" if row.get("stretch") else "missed"
 
 
-def run(name, benches, corners, supplies):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
-               "--at", "temp=" + ",".join(map(str, TEMPS))]
-    if supplies:
-        command += ["--at", "vdd=" + ",".join(map(str, supplies))]
-    command += ["-j", str(CORES), "--out", str(OUT / name)]
+def simulate(name, command):
     start = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
     seconds = time.monotonic() - start
     (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
+    return seconds
+
+
+def run(name, benches, corners, supplies, jobs=CORES):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+               "--at", "temp=" + ",".join(map(str, TEMPS))]
+    if supplies:
+        command += ["--at", "vdd=" + ",".join(map(str, supplies))]
+    command += ["-j", str(jobs), "--out", str(OUT / name)]
+    seconds = simulate(name, command)
 
     # signoff exits 1 on any missed row, so only a missing table means that the run itself broke
     figures = {}
@@ -98,8 +112,104 @@ def git(*arguments):
     return subprocess.run(["git", *arguments], capture_output=True, text=True).stdout.rstrip()
 
 
-def main():
+# mismatch samples at one crossing
+
+def sample_figures(folder):
+    """Figures that each mismatch sample printed, by sample number."""
+    samples = {}
+    for run_folder in folder.glob("*_sample_*"):
+        figures = {}
+        for name in ("run.log", "post.log"):
+            path = run_folder / name
+            if not path.is_file():
+                continue
+            text = path.read_text(errors="replace")
+
+            # an ngspice error voids the sample, whatever it printed before
+            if any(ERROR_LINE.match(line) for line in text.splitlines()):
+                figures = {}
+                break
+            for line in text.splitlines():
+                found = FIGURE_LINE.match(line)
+                if not found:
+                    continue
+                try:
+                    figures[found[1]] = float(found[2])
+                except ValueError:
+                    figures.pop(found[1], None)
+        samples[int(run_folder.name.rpartition("_sample_")[2])] = figures
+    return samples
+
+
+def margin(row, value):
+    """Distance of a figure inside its limits, negative outside."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides)
+
+
+def worst_sample(row, samples):
+    """The sample with the least margin, or one that printed no figure, with its value."""
+    figure = row["figure"].split(".")[1]
+    missing = [number for number, figures in sorted(samples.items()) if figure not in figures]
+    if missing:
+        return missing[0], None
+    return min(((number, figures[figure]) for number, figures in samples.items()),
+               key=lambda item: margin(row, item[1]))
+
+
+def sampled(bench, corner, temp, vdd, samples, jobs):
+    name = f"samples_{bench}_{corner}"
+    folder = OUT / name
+
+    # samples of an earlier, longer run would be counted with these
+    shutil.rmtree(folder, ignore_errors=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}",
+               "--samples", str(samples), "-j", str(jobs), "--out", str(folder)]
+    seconds = simulate(name, command)
+
+    runs = sample_figures(folder / "spec" / bench)
+    if sorted(runs) != list(range(1, samples + 1)):
+        print(f"{shlex.join(command)} left {len(runs)} of {samples} samples, see {OUT / name}.log", file=sys.stderr)
+        return 1
+    rows = specification([bench])
+    if not rows:
+        print(f"no row is judged on {bench}", file=sys.stderr)
+        return 1
+
+    table = [("row", "worst sample", "figure", "limit", "verdict")]
+    for row in rows:
+        number, value = worst_sample(row, runs)
+        shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
+        table.append((row["name"], str(number), shown, limit_text(row), verdict(row, value)))
+    title = f"{bench}, {samples} mismatch samples, {CORNERS[corner]}, {temp:g} C, {vdd:g} V ({corner})"
+    lines = [title, "~" * len(title), "", "::", "", "    " + shlex.join(command), "",
+             f"Wall time {seconds:.0f} s.", "", *simple_table(table), ""]
+    (OUT / f"{name}.rst").write_text("\n".join(lines))
+    print("\n".join(lines))
+    return 0 if all(line[-1] in ("met", "missed stretch") for line in table[1:]) else 1
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="block benches at the crossings of the specification's ranges")
+    parser.add_argument("--bench", help="run this bench alone, with mismatch, at one crossing")
+    parser.add_argument("--corner", default="ss_rc_low", choices=list(CORNERS))
+    parser.add_argument("--temp", type=float, default=-40.0)
+    parser.add_argument("--vdd", type=float, default=1.62)
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--jobs", type=int, default=CORES, help="parallel ngspice runs")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     OUT.mkdir(parents=True, exist_ok=True)
+    if options.bench:
+        return sampled(options.bench, options.corner, options.temp, options.vdd, options.samples, options.jobs)
+
     points = [(corner, temp, vdd) for corner in CORNERS for temp in TEMPS for vdd in SUPPLIES
               if (corner, temp, vdd) not in SIGNOFF_POINTS]
     tables = {point: [("bench", "row", "figure", "limit", "verdict")] for point in points}
@@ -107,7 +217,7 @@ def main():
     commands, total = [], 0.0
 
     for name, benches, corners, supplies in RUNS:
-        command, seconds, figures = run(name, benches, corners, supplies)
+        command, seconds, figures = run(name, benches, corners, supplies, jobs=options.jobs)
         total += seconds
         commands += [f"{name}, {seconds:.0f} s::", "", "    " + shlex.join(command), ""]
         rows = specification(benches)
@@ -132,7 +242,8 @@ def main():
         lines += [title, "~" * len(title), "", *simple_table(table), ""]
     (OUT / "figures.rst").write_text("\n".join(lines))
     print(f"{OUT / 'figures.rst'}: {total:.0f} s, {len(misses) - 1} rows missed or failed")
+    return 1 if any(line[-1] in ("missed", "failed, no figure") for line in misses[1:]) else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
