@@ -57,8 +57,9 @@ tables: setup
 resistors: setup
 	$(PYTHON) -m nelda.resistors
 
+# the blocks at every crossing, then stab_buf under mismatch at slow MOS with low passives, -40 C and 1.62 V
 crossings: setup
-	$(PYTHON) -m nelda.crossings
+	$(PYTHON) -m nelda.crossings; blocks=$$?; $(PYTHON) -m nelda.crossings --bench stab_buf; samples=$$?; exit $$(( blocks || samples ))
 
 clean:
 	rm -rf build/signoff build/run

@@ -34,7 +34,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # the decap deck has no supply, so it takes no supply sweep
 RUNS = [
-    ("blocks", ["startup", "kick", "ptat", "stab_buf", "headroom", "stab_ctat", "main", "psrr", "ramp"], list(CORNERS),
+    ("blocks", ["startup", "kick", "ptat", "stab_buf", "headroom", "core_headroom", "stab_ctat", "main", "psrr", "ramp"], list(CORNERS),
      SUPPLIES),
     ("decap", ["decap"], list(CORNERS), None),
 ]
