@@ -30,7 +30,7 @@ GAP = 0.29
 ISLAND_GAP = 1.0
 GATE_Y = -0.55
 STUB_WIDTH = 0.23
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.4
@@ -143,6 +143,35 @@ def mos(row, kind, w, l, stripes, gates):
             gate_row(row, *gate_contacts(row, gx + 0.1, gx + l - 0.1))
             gate_pin(row, net, gx + l / 2)
 
+    row.x = x0 + width + ISLAND_GAP
+    return x0, x0 + width
+
+
+def gate_bank(row, net, fingers, pitch):
+    # two islands of w = 20 gates, one over the other, with a tap strip between them; the lower
+    # island's stripes run up into the upper one's, and a met2 drop joins the two gate pins
+    lower = Row("lower")
+    mos(lower, "n", 20, 20, ["VSS"] * (fingers + 1), net)
+    upper = Row("upper")
+    mos(upper, "n", 20, 20, ["VSS"] * (fingers + 1), net)
+    x0 = row.x
+    for island, y in [(lower, 0), (upper, pitch)]:
+        for polygon in island.cell.polygons:
+            row.cell.add(polygon.copy().translate(x0, y))
+    for name, x, y, direction in upper.pins:
+        if direction == "up":
+            row.pin(name, x0 + x, y + pitch, direction)
+    for name, x, y, direction in lower.pins:
+        if direction == "down":
+            row.pin(name, x0 + x, y, direction)
+            via1(row, x0 + x, GATE_Y)
+            via1(row, x0 + x, GATE_Y + pitch)
+            row.rect(MET2, x0 + x - 0.16, GATE_Y, x0 + x + 0.16, GATE_Y + pitch)
+        else:
+            row.rect(MET1, x0 + x - 0.115, 20, x0 + x + 0.115, pitch)
+    width = fingers * 20.29 + GAP
+    for y in (20.5, pitch + 20.5):
+        tap_strip(row, "p", x0, y, x0 + width, y + 0.5)
     row.x = x0 + width + ISLAND_GAP
     return x0, x0 + width
 
@@ -280,7 +309,31 @@ def mim(row, x0, y0, size, top_net, bottom_net):
     row.taps.append((bottom_net, x0 - 1.0, y0 - 3.0))
 
 
+# guard rings and tap strips
+
+def tap_strip(cell, kind, x0, y0, x1, y1, metal=True):
+    cell.rect(TAP, x0, y0, x1, y1)
+    cell.rect(LI, x0, y0, x1, y1)
+    cell.rect(PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cell.cuts(LICON, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.6)
+    if metal:
+        cell.rect(MET1, x0, y0, x1, y1)
+        cell.cuts(MCON, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.6)
+
+
+def ring(cell, kind, x0, y0, x1, y1):
+    tap_strip(cell, kind, x0, y0, x1, y0 + RING_WIDTH)
+    tap_strip(cell, kind, x0, y1 - RING_WIDTH, x1, y1)
+    tap_strip(cell, kind, x0, y0 + RING_WIDTH, x0 + RING_WIDTH, y1 - RING_WIDTH)
+    tap_strip(cell, kind, x1 - RING_WIDTH, y0 + RING_WIDTH, x1, y1 - RING_WIDTH)
+    if kind == "n":
+        cell.rect(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
 # rows, top to bottom
+
+# seven units (six whole, two halves) at 3.08 uA, the ptat current at ff_hot
+MIRROR_CURRENT = 7 * 3.08e-6
 
 # pmos mirror: a finger pair around each unit drain, the half units xm5 and xm8 at the ends
 MIRROR_UNITS = [
@@ -313,8 +366,8 @@ PMOS_ROW = [
     ("xm5c", 10, 1, ["D5", "NA"], "VBPC"),
     ("xm8c", 10, 1, ["D8", "VCP"], "VBPC"),
     ("xm9c", 10, 1, ["D9", "VX", "D9"], "VBPC"),
-    ("xm10c", 10, 1, ["D10", "VCORE", "D10"], "VBPC"),
-    ("xm11c", 10, 1, ["D11", "VCORE", "D11", "VCORE", "D11"], "VBPC"),
+    ("xm10c", 10, 1, ["D10", "VR3", "D10"], "VBPC"),
+    ("xm11c", 10, 1, ["D11", "VR3", "D11", "VR3", "D11"], "VBPC"),
     ("xmnp", 10, 8, ["VDD", "VNC"], "VBP"),
     ("xmcd", 10, 8, ["VDD", "CBD"], "CBD"),
     ("xmc2", 2, 1, ["SC", "SENSE"], "VBPC"),
@@ -326,6 +379,13 @@ PMOS_ROW = [
     ("xptat.xoffp xoffc", 0.42, 0.15, ["VBP", "VDD", "VBPC"], "EN"),
     ("xctat.xoffp", 0.42, 0.15, ["VDD", "VCP"], "EN"),
     ("xmnl1 to xmnl4", 0.42, 20, ["VDD", None, None, None, "VNC"], ["xptat.ENB", "VSS", "VSS", "VSS"]),
+    ("xls1", 0.42, 8, ["SN", "VDD"], "VBP"),
+    ("xlip", 0.42, 1, ["SK", "VDD"], "SN"),
+    ("xlka", 4, 1, ["VDD", "NKA"], "VBP"),
+    ("xlkb", 1, 0.15, ["NKA", "NA"], "SK"),
+    ("xbe", 0.42, 0.15, ["VDD", "BD"], "EN"),
+    ("xbk", 0.42, 0.15, ["BD", "VDD"], "SK"),
+    ("xb1p xb2p", 0.42, 1, ["BDB", "VDD", "BYP"], ["BD", "BDB"]),
 ]
 
 # m1 and the eight m2 units as a 3 x 3 array over three rows, m1 in the centre
@@ -339,6 +399,9 @@ NMOS_TOP_ROW = [
     ("xm2cas", 10, 1, ["D2", "VBP", "D2", "VBP", "D2"], "VNC"),
     ("xmcb", 10, 2, ["VSS", "VBPC", "VSS"], "VBN"),
     ("xmib", 10, 2, ["VSS", "IBP", "VSS"], "VBN"),
+    ("xls2", 10, 1, ["VSS", "SN", "VSS"], "VX"),
+    ("xlsc", 0.42, 0.15, ["SN", "VSS"], "xstart.ENB"),
+    ("xlin", 0.42, 1, ["SK", "VSS"], "SN"),
 ]
 
 NMOS_MIDDLE_ROW = [
@@ -350,6 +413,8 @@ NMOS_MIDDLE_ROW = [
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
+    ("xbd", 0.42, 4, ["BD", "VSS"], "VBN"),
+    ("xbc", 4, 6, ["VSS", "VSS"], "BD"),
 ]
 
 NMOS_BOTTOM_ROW = [
@@ -363,6 +428,7 @@ NMOS_BOTTOM_ROW = [
     ("xctat.xinvn", 0.42, 0.5, ["VSS", "xctat.ENB"], "EN"),
     ("xoffn", 0.42, 0.15, ["VSS", "VBN"], "xptat.ENB"),
     ("xoffa", 0.42, 0.15, ["VSS", "NA"], "xctat.ENB"),
+    ("xb1n xb2n", 0.42, 1, ["BDB", "VSS", "BYP"], ["BD", "BDB"]),
 ]
 
 mirror = Row("mirror")
@@ -382,8 +448,8 @@ resistors = Row("resistors")
 R3_PLACES = [2, 6, 11, 15, 19, 24, 28, 33, 37]
 order = ["dummy"] + ["r3" if k in R3_PLACES else "r2" for k in range(40)] + ["dummy"]
 resistor_array(resistors, "high", 1.41, 30, 0.6, order,
-               {"r2": ("VX", "VSS", "raised"), "r3": ("VCORE", "VSS", "bridge")})
-order = ["dummy"] + ["rb"] * 16 + ["r7"] * 13 + ["dummy"]
+               {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge")})
+order = ["dummy"] + ["rb"] * 24 + ["r7"] * 13 + ["dummy"]
 resistor_array(resistors, "high", 0.35, 6.75, 0.6, order,
                {"rb": ("CBD", "VBPC", "adjacent"), "r7": ("S7", "VSS", "adjacent")})
 
@@ -393,9 +459,16 @@ for row, w, fingers in [(nmos_top, 20, 5), (nmos_middle, 20, 4), (nmos_bottom, 2
     mos(row, "n", w, 20, ["VSS"] * (fingers + 1), "NA")
 mim(nmos_middle, nmos_middle.x - ISLAND_GAP - 50, -15, 50, "NA", "VSS")
 
-rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors]
+# output filter: rf, the bypass switch, then xcf1 to xcf8 under xcfm
+filt = Row("filter")
+resistor_array(filt, "high", 0.35, 50, 0.6, ["dummy"] + ["rf"] * 60 + ["dummy"],
+               {"rf": ("VR3", "VCORE", "adjacent")})
+mos(filt, "n", 4, 0.15, ["VR3", "VCORE"], "BYP")
+left, right = gate_bank(filt, "VCORE", 4, 22.5)
+mim(filt, (left + right) / 2 - 25, -3, 50, "VCORE", "VSS")
+rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors, filt]
 ARRAY_ROWS = [nmos_top, nmos_middle, nmos_bottom]
-REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom]), ("p", [resistors])]
+REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom]), ("p", [resistors, filt])]
 
 # r1: six generic poly units in a column of their own, beside the rows; the dummies are bare
 # poly, so that they make no device
@@ -411,32 +484,17 @@ series_chain(r1, r1_units, r1_length, "SR1", "VSS", "adjacent")
 R1_WIDTH = 7 * 2.5 + 2
 
 
-# guard rings and tap strips
-
-def tap_strip(cell, kind, x0, y0, x1, y1, metal=True):
-    cell.rect(TAP, x0, y0, x1, y1)
-    cell.rect(LI, x0, y0, x1, y1)
-    cell.rect(PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    cell.cuts(LICON, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.6)
-    if metal:
-        cell.rect(MET1, x0, y0, x1, y1)
-        cell.cuts(MCON, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.6)
-
-
-def ring(cell, kind, x0, y0, x1, y1):
-    tap_strip(cell, kind, x0, y0, x1, y0 + RING_WIDTH)
-    tap_strip(cell, kind, x0, y1 - RING_WIDTH, x1, y1)
-    tap_strip(cell, kind, x0, y0 + RING_WIDTH, x0 + RING_WIDTH, y1 - RING_WIDTH)
-    tap_strip(cell, kind, x1 - RING_WIDTH, y0 + RING_WIDTH, x1, y1 - RING_WIDTH)
-    if kind == "n":
-        cell.rect(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-
-
 # assembly
 # between two rows lies a channel: one met2 track per net for the gate pins of the row above,
 # the ring sides, then one track per net for the source and drain pins of the row below, so that
 # no met1 stub crosses another. a net with more than one track, or a port, gets a met3 spine over
 # the left of the rows.
+
+# antenna jumps: the gate of xoffa would see the whole xctat.ENB spine, and the l = 0.15 gates of xbk
+# and xlkb the whole of their met2 track, so those pieces reach the rest of their net one metal higher,
+# after the drains that discharge them are joined
+SPINE_JUMPS = ["xctat.ENB"]
+TRACK_JUMPS = [(2, "upper", "SK")]
 
 DEVICE_LAYERS = {NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, NSDM, PSDM, NPC, RPM}
 
@@ -553,8 +611,17 @@ def build(path):
 
     for key, xs in spans.items():
         y = tracks[key]
-        xs = xs + ([spine_x[key[2]]] if key[2] in spine_x else [])
-        top.rect(MET2, min(xs) - 0.25, y - TRACK_WIDTH / 2, max(xs) + 0.25, y + TRACK_WIDTH / 2)
+        low, high = min(xs), max(xs)
+        if key[2] in spine_x:
+            low, high = min(low, spine_x[key[2]]), max(high, spine_x[key[2]])
+        if key in TRACK_JUMPS:
+            cut = min(xs) - 1.0
+            top.rect(MET2, low - 0.25, y - TRACK_WIDTH / 2, cut - 0.7, y + TRACK_WIDTH / 2)
+            top.rect(MET3, cut - 1.1, y - 0.2, cut + 0.2, y + 0.2)
+            for via in (cut - 0.9, cut):
+                top.rect(VIA2, via - 0.1, y - 0.1, via + 0.1, y + 0.1)
+            low = cut - 0.2
+        top.rect(MET2, low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
 
     for net, x, y, channel, group in pins:
         track = tracks[(channel, group, net)]
@@ -565,7 +632,14 @@ def build(path):
     for net, x in spine_x.items():
         ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
         high = outer_top - 0.5 if net in PORTS else max(ys) + 0.3
-        top.rect(MET3, x - SPINE_WIDTH / 2, min(ys) - 0.3, x + SPINE_WIDTH / 2, high)
+        low = min(ys) - 0.3
+        if net in SPINE_JUMPS:
+            top.rect(MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, low + 1.2)
+            top.rect(MET4, x - 0.3, low + 0.4, x + 0.3, low + 3.0)
+            for via in (low + 0.7, low + 2.7):
+                top.rect(VIA3, x - 0.1, via - 0.1, x + 0.1, via + 0.1)
+            low += 2.4
+        top.rect(MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
         for key in groups.get(net, []):
             top.rect(VIA2, x - 0.1, tracks[key] - 0.1, x + 0.1, tracks[key] + 0.1)
         for n, tx, y in taps:
@@ -578,6 +652,15 @@ def build(path):
                                      texttype=MET3_PIN[1]))
 
     ring(top, "p", 0, outer_bottom, outer_right, outer_top)
+
+    # mirror source line: the units draw their current evenly along the met2 VDD track, so the far
+    # unit sees half the track's resistance times the whole current
+    sources = [x for net, x, y, channel, group in pins if (net, channel, group) == ("VDD", 0, "lower")]
+    length = max(sources) - spine_x["VDD"]
+    ohms = 0.125 * length / TRACK_WIDTH
+    drop = ohms * MIRROR_CURRENT / 2
+    print(f"mirror source line: {length:.0f} um of met2, {ohms:.0f} ohm, {drop * 1e3:.2f} mV at "
+          f"{MIRROR_CURRENT * 1e6:.1f} uA")
 
     top.cell.flatten()
     library = gdstk.Library("nelda_core", unit=1e-6, precision=1e-9)

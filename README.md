@@ -86,11 +86,15 @@ The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations
 
 ## Layout
 
-`layout/nelda_core.py` draws nelda_core with gdstk into build/gds/nelda_core.gds (`make layout`), and `layout/plot.py` draws doc/layout.png from it. The core measures 186.5 x 242.6 um, an area of 45349 um² as signoff reports it. Magic DRC and the kit's KLayout deck are clean and netgen LVS matches. The extraction of the CI run holds 3.05 pF of wiring capacitance in 617 capacitors, most of it on VDD (1.55 pF) and NA (0.48 pF, beside its 55 pF). VCORE carries 42 fF, VBN 174 fF and VBP 102 fF.
+`layout/nelda_core.py` draws nelda_core with gdstk into build/gds/nelda_core.gds (`make layout`), and `layout/plot.py` draws doc/layout.png from it. The core measures 202.4 x 306.9 um, an area of 62237 um² as signoff reports it, which is over the 45349 um² of row core_area. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check finds no violation. The extraction holds 4.0 pF of wiring capacitance in 1021 capacitors. VDD carries 1.74 pF, VSS 2.85 pF, NA 0.51 pF, VR3 94 fF and VCORE 409 fF, of which 378 fF is to VSS and 2.2 fF to VDD.
 
 ![nelda_core layout](doc/layout.png)
 
-The rows run from top to bottom: the PMOS mirror (M3, M4, M9, M10 and the two halves of M11 as one interdigitated array of 20/8 um finger pairs, with the half units M5 and M8 at its ends and dummies beyond them), the PMOS cascodes and start-up logic, three NMOS rows that hold M1 at the centre of a 3 x 3 array with the eight units of M2 around it, and the resistor array. R2 (31 units) and R3 (9 units, spread so that both centroids fall at the middle) share one array of 30 um res_high_po_1p41 units with a dummy at each end. R1 stands apart in its own column of six 2 x 195 um res_generic_po units between bare-poly dummies, clear of the high-po implant and rpm. The CTAT compensation (a 50 x 50 um MIM over fifteen 20 x 20 um MOS gates) fills the free ends of the NMOS rows. The n-well region, the NMOS region and the resistors each have their own guard ring, inside a substrate ring round the whole core. Every port is labelled on met3 at the top edge.
+The rows run from top to bottom: the PMOS mirror, the PMOS cascodes and start-up logic, three NMOS rows, the resistor array and the output filter. The mirror is one array of 20/8 um finger pairs with the units in sequence M5, M11a, M3, M9, M10, M4, M11b, M8 (M5 and M8 are the half units at the ends), not interdigitated, with a dummy at each end. The three NMOS rows hold M1 at the centre of a 3 x 3 array with the eight units of M2 around it. R2 (31 units) and R3 (9 units, spread so that both centroids fall at the middle) share one array of 30 um res_high_po_1p41 units with a dummy at each end. RB (24 units) and R7 (13 units) share an array of 0.35 x 6.75 um units. R1 stands apart in its own column of six 2 x 195 um res_generic_po units between bare-poly dummies, clear of the high-po implant and rpm.
+
+The CTAT compensation (a 50 x 50 um MIM over fifteen 20 x 20 um MOS gates) fills the free ends of the NMOS rows. The output filter is the bottom row: RF (sixty 0.35 x 50 um units), the bypass switch, and the eight 20 x 20 um gates of CF in two islands under the 50 x 50 um MIM of CF, whose bottom plate is on VSS. The n-well region, the NMOS region and the resistor and filter rows each have a guard ring, inside a substrate ring round the whole core. Every port is labelled on met3 at the top edge, and every net that spans channels runs on a met3 spine at the left of the rows, over the left ends of the mirror, the M1/M2 array and the R2/R3 array.
+
+Two nets reach the rest of their net one metal higher, to avoid antenna violations: the xctat.ENB spine joins the track of xoffa's gate through met4, and the track of the SK gates joins its spine through met3. The mirror's sources draw their current from one met2 VDD track of 146 um, about 61 ohm, so the far unit sits 0.65 mV below the near one at 21.6 uA (seven units at the ff_hot PTAT current). The script prints this figure, since the extraction holds capacitance only.
 
 ## Commands
 
