@@ -83,7 +83,7 @@ A capacitor of 5 to 20 pF from VBP to VDD gained 0.3 dB, and one from VCP to VDD
 Kit multiplier on the amplifier devices
 ---------------------------------------
 
-nelda_amp builds XMtail, XMup, XMout, XMsink and XMcas as one kit subcircuit each with m=8, 6, 11, 66 and 3. The kit scales the threshold mismatch of pfet_01v8 and nfet_01v8 by 1/sqrt(l*w*mult), where mult is a parameter of the kit subcircuit, and an instance's m= does not set it. Each of these instances therefore draws the mismatch of a single unit, sqrt(m) times too large, so the buffer's share of the mismatch figure is pessimistic.
+nelda_amp builds XMtail, XMup, XMout, XMsink and XMcas as one kit subcircuit each with m=8, 6, 11, 66 and 3 (now 8, 2, 10, 20 and 3). The kit scales the threshold mismatch of pfet_01v8 and nfet_01v8 by 1/sqrt(l*w*mult), where mult is a parameter of the kit subcircuit, and an instance's m= does not set it. Each of these instances therefore draws the mismatch of a single unit, sqrt(m) times too large, so the buffer's share of the mismatch figure is pessimistic.
 
 This was shown with ``tests/cases/amp_mult.sp`` (bare ngspice, tt_mm, 100 draws of each variant, diodes fed 1 uA a unit):
 
@@ -162,3 +162,49 @@ Kick fault that never starts the core
 -------------------------------------
 
 The first slip tried for the model's planted fault tied the kick's gate to Q1 in place of Q2. The kick is then off while the core is idle and on once it runs, so after power-up the core never left zero current (main gave 0.2 mV at tt). An operating point from node sets still finds the running state with the kick on (V(R1) 99 mV at tt), so only a transient bench shows this slip. The planted fault ties the gate to ENB instead, copied from the line of XMKEN above it, which keeps the kick on whenever EN is high in every kind of run.
+
+Buffer output noise
+-------------------
+
+The buffer's own noise at VREF (nelda_amp, nelda_fbdiv and nelda_decap) was 119.5 uV rms from 10 Hz to 1 MHz at tt on the 0.9 V range, and 24.7 uV from 0.1 to 10 Hz. Half of the power came from the four 250 kohm divider units and most of the rest from the diode and cross-coupled loads (single w=1 l=2 units), mostly flicker. The figures below come from ``signoff sim`` of the noise bench (the buffer group of the block estimate, summed by device) and of stab_buf, on scratch edits of the two cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - version
+     - buffer noise at tt (uV rms)
+     - pm_lo (deg) at ff_hot
+     - result
+   * - divider 4 x 32 kohm, every load, up and sink unit w=1 l=4
+     - 70.6
+     - 56.1
+     - the longer sink doubled the gate load on DP and DN and pulled their pole down
+   * - divider 4 x 32 kohm, loads w=2 l=4, up and sink left at w=1 l=2
+     - 63.9
+     - 64.5
+     - the ratio of the two geometries moved with the corner (idd 63.8 uA at tt against 75 uA planned), and ugf_hi at ss_cold fell from 264 to 175 kHz, too slow for load_sag
+   * - divider 4 x 32 kohm, eight input units a side
+     - 87.2
+     - 61.3
+     - the pair is already near weak inversion, so its gm and the input-referred load noise hardly moved
+   * - divider 4 x 32 kohm, loads of two w=1 l=2 in series, sink 33, up 3
+     - 64.5
+     - 65.2
+     - short on noise
+   * - divider 4 x 32 kohm, loads of three in series, sink 22, up 2
+     - 57.6
+     - 62.0
+     - short on margin
+   * - divider 4 x 25.8 kohm, loads of two in series, sink 30, up 3, XMout 10
+     - 60.8
+     - 67.9
+     - short on noise
+   * - divider 4 x 25.8 kohm, loads of three in series, sink 20, up 2, XMout 10 (now in the netlist)
+     - 53.6
+     - 64.7
+     - every row met
+
+A load unit of three w=1 l=2 devices in series behaves as one w=1 l=6 device, whose flicker noise current is far lower at the same current. A single w=1 l=2 device at the same VGS carries three units' current, so XMsink and XMup keep the short unit with a third of the device count, and the gate load on DP and DN stays below that of the first circuit. The lower output current (XMout 10 units in place of 11) narrows the noise bandwidth and pays for part of the divider current.
+
+The divider now carries 8.7 uA at tt, and the supply current at tt is 74.9 uA against 69.2 uA. Its lower resistance cuts the loop gain on the 0.9 V range from about 60 dB to 44 to 48 dB, which lowers VREF by about 3 mV at tt (898.8 mV). load_sag stays at 0.73 mV at ss_cold, because the closed-loop output resistance depends on the loop's transconductance and not on the resistance at the output. The tap switches were widened to w=2 so that their on-resistance adds little noise beside the 19 to 26 kohm of the tap. With the new buffer the noise is 49.0 to 56.3 uV rms at the three corners (12.0 to 13.1 uV from 0.1 to 10 Hz), and the whole circuit gives 35.3 uV from 0.1 to 10 Hz at tt.
+

@@ -14,7 +14,7 @@ nelda-ref is a MOS-only current-mode voltage reference on SKY130 (sky130A, nfet_
           └──────────── nelda_core ────────────────────────┼──────┘     │
                                                            ▼            │
  RANGE ─► nelda_fbdiv ──FB──► INN  nelda_amp (PMOS pair, PMOS CS) ◄─INP─ VCORE
-           (4 x 250 kohm,             │ OUT
+           (4 x 25.8 kohm,            │ OUT
             taps 1/2 and 3/4) ◄───────┴──────► VREF ──► nelda_decap (about 1 nF)
                                                    └──► SAR DAC (1 pF)
 ```
