@@ -145,7 +145,8 @@ def psrr(spec, path, label):
     for corner, range_name, frequency, rejection in curves:
         axes.semilogx(frequency, rejection, RANGE_STYLES[range_name], color=COLOURS[corner],
                       linewidth=1, label=f"{corner}, {range_name}")
-    axes.set_xlim(1, 10e6)
+    axes.set_xlim(1, 100e6)
+    axes.axhline(38, color="0.5", linewidth=0.6, linestyle=":")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
     axes.set_title("Supply rejection at VREF", fontsize=9)
@@ -242,9 +243,9 @@ def noise(spec, path, label):
 
     fig, axes = figure()
     axes.loglog(density["freq_hz"], density["whole_v_rthz"], "-", color=COLOURS["tt"],
-                linewidth=1, label="tt, whole circuit")
+                linewidth=1, label="tt, whole circuit, .noise estimate")
     axes.loglog(density["freq_hz"], density["estimate_v_rthz"], "--", color="tab:green",
-                linewidth=1, label="tt, block estimate")
+                linewidth=1, label="tt, sum of block runs, .noise estimate")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (V/sqrt(Hz))")
     axes.set_title("Output noise density at VREF", fontsize=9)
