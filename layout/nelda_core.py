@@ -36,11 +36,11 @@ SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.4
 PORT_PITCH = 4.0
 RING_WIDTH = 0.6
-MARGIN = 0.6
+MARGIN = 0.3
 
 # a tap strip runs above and below every row, because the latch-up rules (LU.2, LU.3) want every
 # diffusion within 15 um of a tap
-RUNG_ROOM = 2.0
+RUNG_ROOM = 1.5
 
 PORTS = ["VDD", "VSS", "EN", "VCORE", "IBP", "VG", "VX"]
 
@@ -468,7 +468,7 @@ left, right = gate_bank(filt, "VCORE", 4, 22.5)
 mim(filt, (left + right) / 2 - 25, -3, 50, "VCORE", "VSS")
 rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors, filt]
 ARRAY_ROWS = [nmos_top, nmos_middle, nmos_bottom]
-REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom]), ("p", [resistors, filt])]
+REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom, resistors, filt])]
 
 # r1: six generic poly units in a column of their own, beside the rows; the dummies are bare
 # poly, so that they make no device
@@ -543,10 +543,10 @@ def build(path):
                 y -= TRACK_PITCH
                 tracks[(i, "upper", net)] = y
             for index, side in ring_sides[i]:
-                y -= 1.2
+                y -= 0.6
                 ring_y[(index, side)] = y - RING_WIDTH / 2
                 y -= RING_WIDTH
-            y -= 1.0 + padding[i]
+            y -= 0.4 + padding[i]
             for net in lower[i]:
                 y -= TRACK_PITCH
                 tracks[(i, "lower", net)] = y
@@ -564,11 +564,11 @@ def build(path):
         tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
 
     # across: outer ring, r1, region rings round the rows
-    r1_x = RING_WIDTH + 2.0
-    rows_x = r1_x + R1_WIDTH + 2.0 + RING_WIDTH + 1.5
-    region_left = rows_x - 1.5 - RING_WIDTH
-    region_right = rows_x + max(device_extent(row)[2] for row in rows) + 1.5 + RING_WIDTH
-    outer_right = region_right + 1.5
+    r1_x = RING_WIDTH + 1.0
+    rows_x = r1_x + R1_WIDTH + 1.0 + RING_WIDTH + 1.0
+    region_left = rows_x - 1.0 - RING_WIDTH
+    region_right = rows_x + max(device_extent(row)[2] for row in rows) + 1.0 + RING_WIDTH
+    outer_right = region_right + 1.3
 
     for i, row in enumerate(rows):
         top.cell.add(gdstk.Reference(row.cell, (rows_x, offsets[i])))
