@@ -108,7 +108,7 @@ def gate_row(row, left, right):
     row.rect(NPC, left - 0.1, GATE_Y - 0.185, right + 0.1, GATE_Y + 0.185)
 
 
-def mos(row, kind, w, l, stripes, gates):
+def mos(row, kind, w, l, stripes, gates, pin_finger=None):
     # stripes: source/drain nets left to right (None leaves a stripe of a stack uncontacted);
     # gates: one net for a common gate bar, or one net per finger
     fingers = len(stripes) - 1
@@ -135,7 +135,9 @@ def mos(row, kind, w, l, stripes, gates):
             else:
                 spans.append(gate_contacts(row, gx + l / 2 - 0.085, gx + l / 2 + 0.085))
         gate_row(row, spans[0][0], spans[-1][1])
-        gate_pin(row, gates, x0 + GAP + ((fingers - 1) // 2) * pitch + l / 2)
+        if pin_finger is None:
+            pin_finger = (fingers - 1) // 2
+        gate_pin(row, gates, x0 + GAP + pin_finger * pitch + l / 2)
     else:
         for k, net in enumerate(gates):
             gx = x0 + GAP + k * pitch
@@ -174,6 +176,31 @@ def gate_bank(row, net, fingers, pitch):
         tap_strip(row, "p", x0, y, x0 + width, y + 0.5)
     row.x = x0 + width + ISLAND_GAP
     return x0, x0 + width
+
+
+def gate_block(net, fingers, tiers, pitch):
+    # tiers of w = 20 gates with a tap strip under each; the sources run up through the strips,
+    # which are tied to vss at the right, and a met2 drop on the first finger joins the gates
+    block = Row("block")
+    for tier in range(tiers):
+        island = Row("island")
+        mos(island, "n", 20, 20, ["VSS"] * (fingers + 1), net, pin_finger=0)
+        y = tier * pitch
+        for polygon in island.cell.polygons:
+            block.cell.add(polygon.copy().translate(0, y))
+        for name, x, pin_y, direction in island.pins:
+            if direction == "down":
+                via1(block, x, GATE_Y + y)
+                block.gate_x = x
+            else:
+                block.rect(MET1, x - 0.115, y + 20, x + 0.115, y + 21)
+        tap_strip(block, "p", 0, y + 20.5, island.x - ISLAND_GAP, y + 21)
+    width = island.x - ISLAND_GAP
+    tap_strip(block, "p", 0, -1.7, width, -1.2)
+    block.rect(MET2, block.gate_x - 0.16, GATE_Y, block.gate_x + 0.16, GATE_Y + (tiers - 1) * pitch)
+    block.straps = [tier * pitch + 20.75 for tier in range(tiers)] + [-1.45]
+    block.width = width
+    return block
 
 
 def place(row, kind, table):
@@ -414,7 +441,6 @@ NMOS_MIDDLE_ROW = [
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
     ("xbd", 0.42, 4, ["BD", "VSS"], "VBN"),
-    ("xbc", 4, 6, ["VSS", "VSS"], "BD"),
 ]
 
 NMOS_BOTTOM_ROW = [
@@ -429,6 +455,7 @@ NMOS_BOTTOM_ROW = [
     ("xoffn", 0.42, 0.15, ["VSS", "VBN"], "xptat.ENB"),
     ("xoffa", 0.42, 0.15, ["VSS", "NA"], "xctat.ENB"),
     ("xb1n xb2n", 0.42, 1, ["BDB", "VSS", "BYP"], ["BD", "BDB"]),
+    ("xbc", 4, 6, ["VSS", "VSS"], "BD"),
 ]
 
 mirror = Row("mirror")
@@ -453,11 +480,10 @@ order = ["dummy"] + ["rb"] * 24 + ["r7"] * 13 + ["dummy"]
 resistor_array(resistors, "high", 0.35, 6.75, 0.6, order,
                {"rb": ("CBD", "VBPC", "adjacent"), "r7": ("S7", "VSS", "adjacent")})
 
-# ctat compensation: xccn1 to xccn15 at the free ends of the rows, xcc over them
-# the last gate is two 10 um fingers, so that its far corner stays within 15 um of a tap strip
-for row, w, fingers in [(nmos_top, 20, 5), (nmos_middle, 20, 4), (nmos_bottom, 20, 5), (resistors, 10, 2)]:
-    mos(row, "n", w, 20, ["VSS"] * (fingers + 1), "NA")
-mim(nmos_middle, nmos_middle.x - ISLAND_GAP - 50, -15, 50, "NA", "VSS")
+# ctat compensation: xccn1 to xccn15 in a block beside the nmos rows, xcc over them
+ctat_block = gate_block("NA", 5, 3, 22.5)
+CTAT_MIM = (ctat_block.gate_x + 3.0, 8.0)
+mim(ctat_block, *CTAT_MIM, 50, "NA", "VSS")
 
 # output filter: rf, the bypass switch, then xcf1 to xcf8 under xcfm
 filt = Row("filter")
@@ -557,17 +583,31 @@ def build(path):
                 y = y - y1 + y0 - RUNG_ROOM
         return tracks, ring_y, offsets, channel_top + 1.0, y - 1.0 - RING_WIDTH
 
+    # the ctat block stands beside the m1/m2 array, between the ring's top side and the tracks
+    # below the array; the channels inside the array grow until it fits
     outer_top = 0.0
-    tracks, ring_y, offsets, r1_y, outer_bottom = stack(0)
-    excess = r1_y + r1_length + 2.0 - (outer_top - RING_WIDTH - 1.0)
-    if excess > 0:
-        tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
+    block_x0, block_y0, block_x1, block_y1 = device_extent(ctat_block)
+    first, last = rows.index(ARRAY_ROWS[0]), rows.index(ARRAY_ROWS[-1])
+    while True:
+        tracks, ring_y, offsets, r1_y, outer_bottom = stack(0)
+        excess = r1_y + r1_length + 2.0 - (outer_top - RING_WIDTH - 1.0)
+        if excess > 0:
+            tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
+        band_top = ring_y[(first, "top")] - RING_WIDTH / 2 - 0.6
+        band_bottom = max(tracks[(last + 1, "lower", net)] for net in lower[last + 1]) + 0.6
+        shortage = block_y1 - block_y0 - (band_top - band_bottom)
+        if shortage <= 0:
+            break
+        for i in inside:
+            padding[i] += snap(shortage / len(inside) + 0.005)
 
     # across: outer ring, r1, region rings round the rows
     r1_x = RING_WIDTH + 1.0
     rows_x = r1_x + R1_WIDTH + 1.0 + RING_WIDTH + 1.0
     region_left = rows_x - 1.0 - RING_WIDTH
-    region_right = rows_x + max(device_extent(row)[2] for row in rows) + 1.0 + RING_WIDTH
+    block_x = rows_x + max(device_extent(row)[2] for row in ARRAY_ROWS) + 1.5 - block_x0
+    block_y = band_top - block_y1
+    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), block_x + block_x1) + 1.0 + RING_WIDTH
     outer_right = region_right + 1.3
 
     for i, row in enumerate(rows):
@@ -583,6 +623,17 @@ def build(path):
         pins.append((net, r1_x + x, r1_y + y, count, "upper"))
     taps = [(net, rows_x + x, offsets[i] + y) for i, row in enumerate(rows) for net, x, y in row.taps]
 
+    # ctat block: its tap strips meet the ring's right side, and its gates rise to the met4 lead of xcc
+    top.cell.add(gdstk.Reference(ctat_block.cell, (block_x, block_y)))
+    taps += [(net, block_x + x, block_y + y) for net, x, y in ctat_block.taps]
+    for y in ctat_block.straps:
+        top.rect(MET1, block_x + ctat_block.width - 0.5, block_y + y - 0.25, region_right - RING_WIDTH / 2,
+                 block_y + y + 0.25)
+    x, y = block_x + ctat_block.gate_x, block_y + CTAT_MIM[1] + 25
+    top.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    top.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
     # region rings and their tap strips; a pin joins each ring to its net's track below its top side
     for kind, members in REGIONS:
         first, last = rows.index(members[0]), rows.index(members[-1])
@@ -590,9 +641,9 @@ def build(path):
              region_right, ring_y[(first, "top")] + RING_WIDTH / 2)
         for i in range(first, last + 1):
             x0, y0, x1, y1 = device_extent(rows[i])
+            end = block_x + block_x0 - 1.0 if rows[i] in ARRAY_ROWS else region_right - RING_WIDTH
             for low in (offsets[i] + y1 + 0.9, offsets[i] + y0 - 1.4):
-                tap_strip(top, kind, region_left + RING_WIDTH, low, region_right - RING_WIDTH, low + 0.5,
-                          metal=False)
+                tap_strip(top, kind, region_left + RING_WIDTH, low, end, low + 0.5, metal=False)
         pins.append(("VDD" if kind == "n" else "VSS", region_left + RING_WIDTH / 2,
                      ring_y[(first, "top")], first, "lower"))
 
