@@ -40,7 +40,7 @@ MARGIN = 0.3
 
 # a tap strip runs above and below every row, because the latch-up rules (LU.2, LU.3) want every
 # diffusion within 15 um of a tap
-RUNG_ROOM = 1.5
+RUNG_ROOM = 0.6
 
 PORTS = ["VDD", "VSS", "EN", "VCORE", "IBP", "VG", "VX"]
 
@@ -594,7 +594,8 @@ def build(path):
         if excess > 0:
             tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
         band_top = ring_y[(first, "top")] - RING_WIDTH / 2 - 0.6
-        band_bottom = max(tracks[(last + 1, "lower", net)] for net in lower[last + 1]) + 0.6
+        band_bottom = max([tracks[(last + 1, "lower", net)] + 0.6 for net in lower[last + 1]]
+                          + [offsets[last + 1] + device_extent(rows[last + 1])[3] + 2.0])
         shortage = block_y1 - block_y0 - (band_top - band_bottom)
         if shortage <= 0:
             break
