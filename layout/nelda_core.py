@@ -36,11 +36,11 @@ SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.4
 PORT_PITCH = 4.0
 RING_WIDTH = 0.6
-MARGIN = 0.3
+MARGIN = 0.2
 
 # a tap strip runs above and below every row, because the latch-up rules (LU.2, LU.3) want every
 # diffusion within 15 um of a tap
-RUNG_ROOM = 0.6
+RUNG_ROOM = 0.3
 
 PORTS = ["VDD", "VSS", "EN", "VCORE", "IBP", "VG", "VX"]
 
@@ -196,9 +196,9 @@ def gate_block(net, fingers, tiers, pitch):
                 block.rect(MET1, x - 0.115, y + 20, x + 0.115, y + 21)
         tap_strip(block, "p", 0, y + 20.5, island.x - ISLAND_GAP, y + 21)
     width = island.x - ISLAND_GAP
-    tap_strip(block, "p", 0, -1.7, width, -1.2)
+    tap_strip(block, "p", 0, -1.5, width, -1.0)
     block.rect(MET2, block.gate_x - 0.16, GATE_Y, block.gate_x + 0.16, GATE_Y + (tiers - 1) * pitch)
-    block.straps = [tier * pitch + 20.75 for tier in range(tiers)] + [-1.45]
+    block.straps = [tier * pitch + 20.75 for tier in range(tiers)] + [-1.25]
     block.width = width
     return block
 
@@ -385,6 +385,7 @@ MIRROR_ROW = [
     ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
     ("xmp1", 1, 8, ["VDD", "ND"], "VBP"),
     ("xmp2", 2, 8, ["VDD", "SC"], "VBP"),
+    ("xmnp", 10, 8, ["VDD", "VNC"], "VBP"),
 ]
 
 PMOS_ROW = [
@@ -395,7 +396,6 @@ PMOS_ROW = [
     ("xm9c", 10, 1, ["D9", "VX", "D9"], "VBPC"),
     ("xm10c", 10, 1, ["D10", "VR3", "D10"], "VBPC"),
     ("xm11c", 10, 1, ["D11", "VR3", "D11", "VR3", "D11"], "VBPC"),
-    ("xmnp", 10, 8, ["VDD", "VNC"], "VBP"),
     ("xmcd", 10, 8, ["VDD", "CBD"], "CBD"),
     ("xmc2", 2, 1, ["SC", "SENSE"], "VBPC"),
     ("xstart.xinvp xptat.xinvp", 0.42, 0.5, ["xstart.ENB", "VDD", "xptat.ENB"], "EN"),
@@ -429,13 +429,13 @@ NMOS_TOP_ROW = [
     ("xls2", 10, 1, ["VSS", "SN", "VSS"], "VX"),
     ("xlsc", 0.42, 0.15, ["SN", "VSS"], "xstart.ENB"),
     ("xlin", 0.42, 1, ["SK", "VSS"], "SN"),
+    ("xm6", 10, 1, ["VSS", "NA", "VSS"], "VG"),
 ]
 
 NMOS_MIDDLE_ROW = [
     ("xm2d", 10, 2, M2, "VBN"),
     ("xm1", 10, 2, M1, "VBN"),
     ("xm2e", 10, 2, M2, "VBN"),
-    ("xm6", 10, 1, ["VSS", "NA", "VSS"], "VG"),
     ("xm7", 10, 1, ["S7", "VCP", "S7"], "NA"),
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
@@ -481,7 +481,7 @@ resistor_array(resistors, "high", 0.35, 6.75, 0.6, order,
                {"rb": ("CBD", "VBPC", "adjacent"), "r7": ("S7", "VSS", "adjacent")})
 
 # ctat compensation: xccn1 to xccn15 in a block beside the nmos rows, xcc over them
-ctat_block = gate_block("NA", 5, 3, 22.5)
+ctat_block = gate_block("NA", 5, 3, 22.0)
 CTAT_MIM = (ctat_block.gate_x + 3.0, 8.0)
 mim(ctat_block, *CTAT_MIM, 50, "NA", "VSS")
 
@@ -559,7 +559,7 @@ def build(path):
     # last channel
     def stack(extra):
         tracks, ring_y, offsets = {}, {}, []
-        y = -(RING_WIDTH + 1.0)
+        y = -(RING_WIDTH + 0.6)
         for i in range(count + 1):
             if i == count:
                 y -= extra
@@ -581,7 +581,7 @@ def build(path):
                 x0, y0, x1, y1 = device_extent(rows[i])
                 offsets.append(y - y1)
                 y = y - y1 + y0 - RUNG_ROOM
-        return tracks, ring_y, offsets, channel_top + 1.0, y - 1.0 - RING_WIDTH
+        return tracks, ring_y, offsets, channel_top + 1.0, y - 0.6 - RING_WIDTH
 
     # the ctat block stands beside the m1/m2 array, between the ring's top side and the tracks
     # below the array; the channels inside the array grow until it fits
