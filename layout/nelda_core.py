@@ -481,7 +481,7 @@ resistor_array(resistors, "high", 0.35, 6.75, 0.6, order,
                {"rb": ("CBD", "VBPC", "adjacent"), "r7": ("S7", "VSS", "adjacent")})
 
 # ctat compensation: xccn1 to xccn15 in a block beside the nmos rows, xcc over them
-ctat_block = gate_block("NA", 5, 3, 22.0)
+ctat_block = gate_block("NA", 5, 3, 21.9)
 CTAT_MIM = (ctat_block.gate_x + 3.0, 8.0)
 mim(ctat_block, *CTAT_MIM, 50, "NA", "VSS")
 
@@ -559,7 +559,7 @@ def build(path):
     # last channel
     def stack(extra):
         tracks, ring_y, offsets = {}, {}, []
-        y = -(RING_WIDTH + 0.6)
+        y = -(RING_WIDTH + 0.3)
         for i in range(count + 1):
             if i == count:
                 y -= extra
@@ -581,7 +581,7 @@ def build(path):
                 x0, y0, x1, y1 = device_extent(rows[i])
                 offsets.append(y - y1)
                 y = y - y1 + y0 - RUNG_ROOM
-        return tracks, ring_y, offsets, channel_top + 1.0, y - 0.6 - RING_WIDTH
+        return tracks, ring_y, offsets, channel_top + 1.0, y - 0.3 - RING_WIDTH
 
     # the ctat block stands beside the m1/m2 array, between the ring's top side and the tracks
     # below the array; the channels inside the array grow until it fits
@@ -593,8 +593,8 @@ def build(path):
         excess = r1_y + r1_length + 2.0 - (outer_top - RING_WIDTH - 1.0)
         if excess > 0:
             tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
-        band_top = ring_y[(first, "top")] - RING_WIDTH / 2 - 0.6
-        band_bottom = max([tracks[(last + 1, "lower", net)] + 0.6 for net in lower[last + 1]]
+        band_top = ring_y[(first, "top")] - RING_WIDTH / 2 - 0.55
+        band_bottom = max([tracks[(last + 1, "lower", net)] + 0.3 for net in lower[last + 1]]
                           + [offsets[last + 1] + device_extent(rows[last + 1])[3] + 2.0])
         shortage = block_y1 - block_y0 - (band_top - band_bottom)
         if shortage <= 0:
@@ -603,13 +603,13 @@ def build(path):
             padding[i] += snap(shortage / len(inside) + 0.005)
 
     # across: outer ring, r1, region rings round the rows
-    r1_x = RING_WIDTH + 1.0
-    rows_x = r1_x + R1_WIDTH + 1.0 + RING_WIDTH + 1.0
-    region_left = rows_x - 1.0 - RING_WIDTH
+    r1_x = RING_WIDTH + 0.5
+    rows_x = r1_x + R1_WIDTH + 0.5 + RING_WIDTH + 0.7
+    region_left = rows_x - 0.7 - RING_WIDTH
     block_x = rows_x + max(device_extent(row)[2] for row in ARRAY_ROWS) + 1.5 - block_x0
     block_y = band_top - block_y1
-    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), block_x + block_x1) + 1.0 + RING_WIDTH
-    outer_right = region_right + 1.3
+    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), block_x + block_x1) + 0.7 + RING_WIDTH
+    outer_right = region_right + 1.25
 
     for i, row in enumerate(rows):
         top.cell.add(gdstk.Reference(row.cell, (rows_x, offsets[i])))
