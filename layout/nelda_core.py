@@ -34,7 +34,7 @@ TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.3
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.4
-PORT_PITCH = 4.0
+PORT_PITCH = 0.9
 RING_WIDTH = 0.6
 MARGIN = 0.2
 
@@ -43,6 +43,9 @@ MARGIN = 0.2
 RUNG_ROOM = 0.3
 
 PORTS = ["VDD", "VSS", "EN", "VCORE", "IBP", "VG", "VX"]
+
+# the output leaves at the bottom edge, next to the filter
+BOTTOM_PORTS = ["VCORE"]
 
 
 def snap(value):
@@ -380,12 +383,15 @@ mirror_stripes.append("D8")
 mirror_gates.append("VCP")
 
 MIRROR_ROW = [
-    ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
-    ("xm5, units, xm8", 10, 8, mirror_stripes, mirror_gates),
-    ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
     ("xmp1", 1, 8, ["VDD", "ND"], "VBP"),
     ("xmp2", 2, 8, ["VDD", "SC"], "VBP"),
     ("xmnp", 10, 8, ["VDD", "VNC"], "VBP"),
+]
+
+MIRROR_ARRAY = [
+    ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
+    ("xm5, units, xm8", 10, 8, mirror_stripes, mirror_gates),
+    ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
 ]
 
 PMOS_ROW = [
@@ -419,10 +425,13 @@ PMOS_ROW = [
 M2 = ["SR1", "D2", "SR1", "D2", "SR1"]
 M1 = ["VSS", "VBN", "VSS", "VBN", "VSS"]
 
+M_ARRAY = [
+    [("xm2a", 10, 2, M2, "VBN"), ("xm2b", 10, 2, M2, "VBN"), ("xm2c", 10, 2, M2, "VBN")],
+    [("xm2d", 10, 2, M2, "VBN"), ("xm1", 10, 2, M1, "VBN"), ("xm2e", 10, 2, M2, "VBN")],
+    [("xm2f", 10, 2, M2, "VBN"), ("xm2g", 10, 2, M2, "VBN"), ("xm2h", 10, 2, M2, "VBN")],
+]
+
 NMOS_TOP_ROW = [
-    ("xm2a", 10, 2, M2, "VBN"),
-    ("xm2b", 10, 2, M2, "VBN"),
-    ("xm2c", 10, 2, M2, "VBN"),
     ("xm2cas", 10, 1, ["D2", "VBP", "D2", "VBP", "D2"], "VNC"),
     ("xmcb", 10, 2, ["VSS", "VBPC", "VSS"], "VBN"),
     ("xmib", 10, 2, ["VSS", "IBP", "VSS"], "VBN"),
@@ -433,9 +442,6 @@ NMOS_TOP_ROW = [
 ]
 
 NMOS_MIDDLE_ROW = [
-    ("xm2d", 10, 2, M2, "VBN"),
-    ("xm1", 10, 2, M1, "VBN"),
-    ("xm2e", 10, 2, M2, "VBN"),
     ("xm7", 10, 1, ["S7", "VCP", "S7"], "NA"),
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
@@ -444,9 +450,6 @@ NMOS_MIDDLE_ROW = [
 ]
 
 NMOS_BOTTOM_ROW = [
-    ("xm2f", 10, 2, M2, "VBN"),
-    ("xm2g", 10, 2, M2, "VBN"),
-    ("xm2h", 10, 2, M2, "VBN"),
     ("xleak", 1, 0.15, ["SENSE", "VSS"], "VSS"),
     ("xclr", 0.42, 0.15, ["SENSE", "VSS"], "xstart.ENB"),
     ("xi1n xi2n", 0.42, 1, ["Q1", "VSS", "Q2"], ["SENSE", "Q1"]),
@@ -458,8 +461,12 @@ NMOS_BOTTOM_ROW = [
     ("xbc", 4, 6, ["VSS", "VSS"], "BD"),
 ]
 
+# the spines run over the left ends of the rows, so the matched arrays start to the right of them
+matched = []
 mirror = Row("mirror")
 place(mirror, "p", MIRROR_ROW)
+matched.append((mirror, mirror.x))
+place(mirror, "p", MIRROR_ARRAY)
 pmos = Row("pmos")
 place(pmos, "p", PMOS_ROW)
 nmos_top = Row("nmos_top")
@@ -468,17 +475,23 @@ nmos_middle = Row("nmos_middle")
 place(nmos_middle, "n", NMOS_MIDDLE_ROW)
 nmos_bottom = Row("nmos_bottom")
 place(nmos_bottom, "n", NMOS_BOTTOM_ROW)
+array_x = max(row.x for row in (nmos_top, nmos_middle, nmos_bottom))
+for row, table in zip((nmos_top, nmos_middle, nmos_bottom), M_ARRAY):
+    row.x = array_x
+    matched.append((row, array_x))
+    place(row, "n", table)
 
 # r2 and r3 on one unit, r3 spread so that both centroids fall within 0.1 place of the middle;
 # rb and r7 side by side
 resistors = Row("resistors")
-R3_PLACES = [2, 6, 11, 15, 19, 24, 28, 33, 37]
-order = ["dummy"] + ["r3" if k in R3_PLACES else "r2" for k in range(40)] + ["dummy"]
-resistor_array(resistors, "high", 1.41, 30, 0.6, order,
-               {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge")})
 order = ["dummy"] + ["rb"] * 24 + ["r7"] * 13 + ["dummy"]
 resistor_array(resistors, "high", 0.35, 6.75, 0.6, order,
                {"rb": ("CBD", "VBPC", "adjacent"), "r7": ("S7", "VSS", "adjacent")})
+R3_PLACES = [2, 6, 11, 15, 19, 24, 28, 33, 37]
+order = ["dummy"] + ["r3" if k in R3_PLACES else "r2" for k in range(40)] + ["dummy"]
+matched.append((resistors, resistors.x - 0.2))
+resistor_array(resistors, "high", 1.41, 30, 0.6, order,
+               {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge")})
 
 # ctat compensation: xccn1 to xccn15 in a block beside the nmos rows, xcc over them
 ctat_block = gate_block("NA", 5, 3, 21.9)
@@ -661,6 +674,9 @@ def build(path):
     spine_x.update({net: rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
                     for k, net in enumerate(spined)})
 
+    lane = max(spine_x.values()) + SPINE_WIDTH / 2 - rows_x
+    assert all(lane + 0.3 < x for row, x in matched), lane
+
     for key, xs in spans.items():
         y = tracks[key]
         low, high = min(xs), max(xs)
@@ -685,6 +701,8 @@ def build(path):
         ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
         high = outer_top - 0.5 if net in PORTS else max(ys) + 0.3
         low = min(ys) - 0.3
+        if net in BOTTOM_PORTS:
+            high, low = max(ys) + 0.3, outer_bottom + 0.5
         if net in SPINE_JUMPS:
             top.rect(MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, low + 1.2)
             top.rect(MET4, x - 0.3, low + 0.4, x + 0.3, low + 3.0)
@@ -699,8 +717,9 @@ def build(path):
                 top.rect(MET4, min(tx, x - 0.3), y - 0.4, max(tx, x + 0.3), y + 0.4)
                 top.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         if net in PORTS:
-            top.rect(MET3_PIN, x - SPINE_WIDTH / 2, high - 0.8, x + SPINE_WIDTH / 2, high)
-            top.cell.add(gdstk.Label(net, (snap(x), snap(high - 0.4)), layer=MET3_PIN[0],
+            end = low + 0.8 if net in BOTTOM_PORTS else high
+            top.rect(MET3_PIN, x - SPINE_WIDTH / 2, end - 0.8, x + SPINE_WIDTH / 2, end)
+            top.cell.add(gdstk.Label(net, (snap(x), snap(end - 0.4)), layer=MET3_PIN[0],
                                      texttype=MET3_PIN[1]))
 
     ring(top, "p", 0, outer_bottom, outer_right, outer_top)
