@@ -203,6 +203,7 @@ def gate_block(net, fingers, tiers, pitch):
     block.rect(MET2, block.gate_x - 0.16, GATE_Y, block.gate_x + 0.16, GATE_Y + (tiers - 1) * pitch)
     block.straps = [tier * pitch + 20.75 for tier in range(tiers)] + [-1.25]
     block.width = width
+    block.net = net
     return block
 
 
@@ -493,10 +494,12 @@ matched.append((resistors, resistors.x - 0.2))
 resistor_array(resistors, "high", 1.41, 30, 0.6, order,
                {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge")})
 
-# ctat compensation: xccn1 to xccn15 in a block beside the nmos rows, xcc over them
+blocks = []
+
+# ctat compensation: xccn1 to xccn15 in a block beside the m1/m2 array, xcc over them
 ctat_block = gate_block("NA", 5, 3, 21.9)
-CTAT_MIM = (ctat_block.gate_x + 3.0, 8.0)
-mim(ctat_block, *CTAT_MIM, 50, "NA", "VSS")
+mim(ctat_block, ctat_block.gate_x + 3.0, 8.0, 50, "NA", "VSS")
+blocks.append(ctat_block)
 
 # output filter: rf, the bypass switch, then xcf1 to xcf8 under xcfm
 filt = Row("filter")
@@ -596,10 +599,11 @@ def build(path):
                 y = y - y1 + y0 - RUNG_ROOM
         return tracks, ring_y, offsets, channel_top + 1.0, y - 0.3 - RING_WIDTH
 
-    # the ctat block stands beside the m1/m2 array, between the ring's top side and the tracks
-    # below the array; the channels inside the array grow until it fits
+    # gate blocks stand beside the m1/m2 array, between the ring's top side and the tracks below the
+    # array; the channels inside the array grow until they fit
     outer_top = 0.0
-    block_x0, block_y0, block_x1, block_y1 = device_extent(ctat_block)
+    extents = [device_extent(block) for block in blocks]
+    block_height = max((y1 - y0 for x0, y0, x1, y1 in extents), default=0)
     first, last = rows.index(ARRAY_ROWS[0]), rows.index(ARRAY_ROWS[-1])
     while True:
         tracks, ring_y, offsets, r1_y, outer_bottom = stack(0)
@@ -609,7 +613,7 @@ def build(path):
         band_top = ring_y[(first, "top")] - RING_WIDTH / 2 - 0.55
         band_bottom = max([tracks[(last + 1, "lower", net)] + 0.3 for net in lower[last + 1]]
                           + [offsets[last + 1] + device_extent(rows[last + 1])[3] + 2.0])
-        shortage = block_y1 - block_y0 - (band_top - band_bottom)
+        shortage = block_height - (band_top - band_bottom)
         if shortage <= 0:
             break
         for i in inside:
@@ -619,9 +623,13 @@ def build(path):
     r1_x = RING_WIDTH + 0.5
     rows_x = r1_x + R1_WIDTH + 0.5 + RING_WIDTH + 0.7
     region_left = rows_x - 0.7 - RING_WIDTH
-    block_x = rows_x + max(device_extent(row)[2] for row in ARRAY_ROWS) + 1.5 - block_x0
-    block_y = band_top - block_y1
-    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), block_x + block_x1) + 0.7 + RING_WIDTH
+    array_right = rows_x + max(device_extent(row)[2] for row in ARRAY_ROWS)
+    placed = []
+    x = array_right + 1.5
+    for block, (x0, y0, x1, y1) in zip(blocks, extents):
+        placed.append((block, x - x0, band_top - y1))
+        x += x1 - x0 + 1.5
+    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), x - 1.5) + 0.7 + RING_WIDTH
     outer_right = region_right + 1.25
 
     for i, row in enumerate(rows):
@@ -637,16 +645,19 @@ def build(path):
         pins.append((net, r1_x + x, r1_y + y, count, "upper"))
     taps = [(net, rows_x + x, offsets[i] + y) for i, row in enumerate(rows) for net, x, y in row.taps]
 
-    # ctat block: its tap strips meet the ring's right side, and its gates rise to the met4 lead of xcc
-    top.cell.add(gdstk.Reference(ctat_block.cell, (block_x, block_y)))
-    taps += [(net, block_x + x, block_y + y) for net, x, y in ctat_block.taps]
-    for y in ctat_block.straps:
-        top.rect(MET1, block_x + ctat_block.width - 0.5, block_y + y - 0.25, region_right - RING_WIDTH / 2,
-                 block_y + y + 0.25)
-    x, y = block_x + ctat_block.gate_x, block_y + CTAT_MIM[1] + 25
-    top.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    top.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    # gate blocks: the tap strips meet the ring's right side, and the gates rise to the met4 lead of
+    # the mim above them
+    for block, block_x, block_y in placed:
+        top.cell.add(gdstk.Reference(block.cell, (block_x, block_y)))
+        taps += [(net, block_x + x, block_y + y) for net, x, y in block.taps]
+        for y in block.straps:
+            top.rect(MET1, block_x + block.width - 0.5, block_y + y - 0.25, region_right - RING_WIDTH / 2,
+                     block_y + y + 0.25)
+        lead = next(y for net, x, y in block.taps if net == block.net)
+        x, y = block_x + block.gate_x, block_y + lead
+        top.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        top.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        top.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     # region rings and their tap strips; a pin joins each ring to its net's track below its top side
     for kind, members in REGIONS:
@@ -655,7 +666,7 @@ def build(path):
              region_right, ring_y[(first, "top")] + RING_WIDTH / 2)
         for i in range(first, last + 1):
             x0, y0, x1, y1 = device_extent(rows[i])
-            end = block_x + block_x0 - 1.0 if rows[i] in ARRAY_ROWS else region_right - RING_WIDTH
+            end = array_right + 0.5 if rows[i] in ARRAY_ROWS and blocks else region_right - RING_WIDTH
             for low in (offsets[i] + y1 + 0.9, offsets[i] + y0 - 1.4):
                 tap_strip(top, kind, region_left + RING_WIDTH, low, end, low + 0.5, metal=False)
         pins.append(("VDD" if kind == "n" else "VSS", region_left + RING_WIDTH / 2,

@@ -86,17 +86,19 @@ The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations
 
 ## Layout
 
-`layout/nelda_core.py` draws nelda_core with gdstk into build/gds/nelda_core.gds (`make layout`), and `layout/plot.py` draws doc/layout.png from it. The core measures 202.4 x 306.9 um, an area of 62237 um² as signoff reports it, which is over the 45349 um² of row core_area. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check finds no violation. The extraction holds 4.0 pF of wiring capacitance in 1021 capacitors. VDD carries 1.74 pF, VSS 2.85 pF, NA 0.51 pF, VR3 94 fF and VCORE 409 fF, of which 378 fF is to VSS and 2.2 fF to VDD.
+`layout/nelda_core.py` draws nelda_core with gdstk into build/gds/nelda_core.gds (`make layout`), and `layout/plot.py` draws doc/layout.png from it. The core measures 189.4 x 231.0 um, an area of 43861 um² as signoff reports it (the implant of the substrate ring is included), which is under the 45349 um² of row core_area. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check finds no violation. The extraction holds 3.5 pF of wiring capacitance in 1073 capacitors. VDD carries 1.41 pF, VSS 2.48 pF, NA 0.51 pF, VR3 81 fF and VCORE 391 fF, of which 372 fF is to VSS and none to VDD.
 
 ![nelda_core layout](doc/layout.png)
 
 The rows run from top to bottom: the PMOS mirror, the PMOS cascodes and start-up logic, three NMOS rows, the resistor array and the output filter. The mirror is one array of 20/8 um finger pairs with the units in sequence M5, M11a, M3, M9, M10, M4, M11b, M8 (M5 and M8 are the half units at the ends), not interdigitated, with a dummy at each end. The three NMOS rows hold M1 at the centre of a 3 x 3 array with the eight units of M2 around it. R2 (31 units) and R3 (9 units, spread so that both centroids fall at the middle) share one array of 30 um res_high_po_1p41 units with a dummy at each end. RB (24 units) and R7 (13 units) share an array of 0.35 x 6.75 um units. R1 stands apart in its own column of six 2 x 195 um res_generic_po units between bare-poly dummies, clear of the high-po implant and rpm.
 
-The CTAT compensation (a 50 x 50 um MIM over fifteen 20 x 20 um MOS gates) fills the free ends of the NMOS rows. The output filter is the bottom row: RF (sixty 0.35 x 50 um units), the bypass switch, and the eight 20 x 20 um gates of CF in two islands under the 50 x 50 um MIM of CF, whose bottom plate is on VSS. The n-well region, the NMOS region and the resistor and filter rows each have a guard ring, inside a substrate ring round the whole core. Every port is labelled on met3 at the top edge, and every net that spans channels runs on a met3 spine at the left of the rows, over the left ends of the mirror, the M1/M2 array and the R2/R3 array.
+Every net that spans channels runs on a met3 spine at the left of the rows. The spines lie over xmp1, xmp2, xmnp, the small NMOS devices and the RB/R7 array, and the mirror, the M1/M2 array and the R2/R3 array start to the right of them. The script stops if a spine would reach one of these arrays.
 
-Two nets reach the rest of their net one metal higher, to avoid antenna violations: the xctat.ENB spine joins the track of xoffa's gate through met4, and the track of the SK gates joins its spine through met3. The mirror's sources draw their current from one met2 VDD track of 146 um, about 61 ohm, so the far unit sits 0.65 mV below the near one at 21.6 uA (seven units at the ff_hot PTAT current). The script prints this figure, since the extraction holds capacitance only.
+The CTAT compensation is a block of fifteen 20 x 20 um MOS gates in three tiers of five, beside the M1/M2 array, under the 50 x 50 um MIM (xcc). The channels inside the array are stretched to the height of the block. The gates join the MIM's top plate through a met4 lead, and the tap strips between the tiers are tied to the guard ring at the right. The output filter is the bottom row: RF (sixty 0.35 x 50 um units), the bypass switch, and the eight 20 x 20 um gates of CF in two islands under the 50 x 50 um MIM of CF, whose bottom plate is on VSS. The n-well region and the region of the NMOS, resistor and filter rows each have a guard ring, inside a substrate ring round the whole core. VCORE is labelled on met3 at the bottom edge beside the filter, so its spine stays clear of the n-well region. Every other port is labelled on met3 at the top edge.
 
-signoff checks no antennas, so `make antenna` runs Magic's antenna check on every drawn GDS (today build/gds/nelda_core.gds) and fails on any violation. The core has one, the gate of xoffa on xctat.ENB (met3, ratio 3741 against a limit of 2721). Until the layout is mended, it stands in `signoff/pending` and `make check` fails.
+Two nets reach the rest of their net one metal higher, to avoid antenna violations: the xctat.ENB spine joins the track of xoffa's gate through met4, and the track of the SK gates joins its spine through met3. The mirror's sources draw their current from one met2 VDD track of 164 um, about 68 ohm, so the far unit sits 0.73 mV below the near one at 21.6 uA (seven units at the ff_hot PTAT current). The script prints this figure, since the extraction holds capacitance only.
+
+signoff checks no antennas, so `make antenna` runs Magic's antenna check on every drawn GDS (today build/gds/nelda_core.gds) and fails on any violation. It finds none on the core.
 
 ## Commands
 
