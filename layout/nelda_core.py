@@ -182,8 +182,8 @@ def gate_bank(row, net, fingers, pitch):
 
 
 def gate_block(net, fingers, tiers, pitch):
-    # tiers of w = 20 gates with a tap strip under each; the sources run up through the strips,
-    # which are tied to vss at the right, and a met2 drop on the first finger joins the gates
+    # tiers of w = 20 gates between tap strips; the sources run up through the strips, which are
+    # tied to vss at the right, and a met2 drop on the first finger joins the gates
     block = Row("block")
     for tier in range(tiers):
         island = Row("island")
