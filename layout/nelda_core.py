@@ -30,19 +30,22 @@ GAP = 0.29
 ISLAND_GAP = 1.0
 GATE_Y = -0.55
 STUB_WIDTH = 0.23
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.3
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.4
-PORT_PITCH = 4.0
+PORT_PITCH = 0.9
 RING_WIDTH = 0.6
-MARGIN = 0.6
+MARGIN = 0.2
 
 # a tap strip runs above and below every row, because the latch-up rules (LU.2, LU.3) want every
 # diffusion within 15 um of a tap
-RUNG_ROOM = 2.0
+RUNG_ROOM = 0.3
 
 PORTS = ["VDD", "VSS", "EN", "VCORE", "IBP", "VG", "VX"]
+
+# the output leaves at the bottom edge, next to the filter
+BOTTOM_PORTS = ["VCORE"]
 
 
 def snap(value):
@@ -108,7 +111,7 @@ def gate_row(row, left, right):
     row.rect(NPC, left - 0.1, GATE_Y - 0.185, right + 0.1, GATE_Y + 0.185)
 
 
-def mos(row, kind, w, l, stripes, gates):
+def mos(row, kind, w, l, stripes, gates, pin_finger=None):
     # stripes: source/drain nets left to right (None leaves a stripe of a stack uncontacted);
     # gates: one net for a common gate bar, or one net per finger
     fingers = len(stripes) - 1
@@ -135,7 +138,9 @@ def mos(row, kind, w, l, stripes, gates):
             else:
                 spans.append(gate_contacts(row, gx + l / 2 - 0.085, gx + l / 2 + 0.085))
         gate_row(row, spans[0][0], spans[-1][1])
-        gate_pin(row, gates, x0 + GAP + ((fingers - 1) // 2) * pitch + l / 2)
+        if pin_finger is None:
+            pin_finger = (fingers - 1) // 2
+        gate_pin(row, gates, x0 + GAP + pin_finger * pitch + l / 2)
     else:
         for k, net in enumerate(gates):
             gx = x0 + GAP + k * pitch
@@ -174,6 +179,32 @@ def gate_bank(row, net, fingers, pitch):
         tap_strip(row, "p", x0, y, x0 + width, y + 0.5)
     row.x = x0 + width + ISLAND_GAP
     return x0, x0 + width
+
+
+def gate_block(net, fingers, tiers, pitch):
+    # tiers of w = 20 gates between tap strips; the sources run up through the strips, which are
+    # tied to vss at the right, and a met2 drop on the first finger joins the gates
+    block = Row("block")
+    for tier in range(tiers):
+        island = Row("island")
+        mos(island, "n", 20, 20, ["VSS"] * (fingers + 1), net, pin_finger=0)
+        y = tier * pitch
+        for polygon in island.cell.polygons:
+            block.cell.add(polygon.copy().translate(0, y))
+        for name, x, pin_y, direction in island.pins:
+            if direction == "down":
+                via1(block, x, GATE_Y + y)
+                block.gate_x = x
+            else:
+                block.rect(MET1, x - 0.115, y + 20, x + 0.115, y + 21)
+        tap_strip(block, "p", 0, y + 20.5, island.x - ISLAND_GAP, y + 21)
+    width = island.x - ISLAND_GAP
+    tap_strip(block, "p", 0, -1.5, width, -1.0)
+    block.rect(MET2, block.gate_x - 0.16, GATE_Y, block.gate_x + 0.16, GATE_Y + (tiers - 1) * pitch)
+    block.straps = [tier * pitch + 20.75 for tier in range(tiers)] + [-1.25]
+    block.width = width
+    block.net = net
+    return block
 
 
 def place(row, kind, table):
@@ -353,11 +384,15 @@ mirror_stripes.append("D8")
 mirror_gates.append("VCP")
 
 MIRROR_ROW = [
+    ("xmp1", 1, 8, ["VDD", "ND"], "VBP"),
+    ("xmp2", 2, 8, ["VDD", "SC"], "VBP"),
+    ("xmnp", 10, 8, ["VDD", "VNC"], "VBP"),
+]
+
+MIRROR_ARRAY = [
     ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
     ("xm5, units, xm8", 10, 8, mirror_stripes, mirror_gates),
     ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
-    ("xmp1", 1, 8, ["VDD", "ND"], "VBP"),
-    ("xmp2", 2, 8, ["VDD", "SC"], "VBP"),
 ]
 
 PMOS_ROW = [
@@ -368,7 +403,6 @@ PMOS_ROW = [
     ("xm9c", 10, 1, ["D9", "VX", "D9"], "VBPC"),
     ("xm10c", 10, 1, ["D10", "VR3", "D10"], "VBPC"),
     ("xm11c", 10, 1, ["D11", "VR3", "D11", "VR3", "D11"], "VBPC"),
-    ("xmnp", 10, 8, ["VDD", "VNC"], "VBP"),
     ("xmcd", 10, 8, ["VDD", "CBD"], "CBD"),
     ("xmc2", 2, 1, ["SC", "SENSE"], "VBPC"),
     ("xstart.xinvp xptat.xinvp", 0.42, 0.5, ["xstart.ENB", "VDD", "xptat.ENB"], "EN"),
@@ -392,35 +426,31 @@ PMOS_ROW = [
 M2 = ["SR1", "D2", "SR1", "D2", "SR1"]
 M1 = ["VSS", "VBN", "VSS", "VBN", "VSS"]
 
+M_ARRAY = [
+    [("xm2a", 10, 2, M2, "VBN"), ("xm2b", 10, 2, M2, "VBN"), ("xm2c", 10, 2, M2, "VBN")],
+    [("xm2d", 10, 2, M2, "VBN"), ("xm1", 10, 2, M1, "VBN"), ("xm2e", 10, 2, M2, "VBN")],
+    [("xm2f", 10, 2, M2, "VBN"), ("xm2g", 10, 2, M2, "VBN"), ("xm2h", 10, 2, M2, "VBN")],
+]
+
 NMOS_TOP_ROW = [
-    ("xm2a", 10, 2, M2, "VBN"),
-    ("xm2b", 10, 2, M2, "VBN"),
-    ("xm2c", 10, 2, M2, "VBN"),
     ("xm2cas", 10, 1, ["D2", "VBP", "D2", "VBP", "D2"], "VNC"),
     ("xmcb", 10, 2, ["VSS", "VBPC", "VSS"], "VBN"),
     ("xmib", 10, 2, ["VSS", "IBP", "VSS"], "VBN"),
     ("xls2", 10, 1, ["VSS", "SN", "VSS"], "VX"),
     ("xlsc", 0.42, 0.15, ["SN", "VSS"], "xstart.ENB"),
     ("xlin", 0.42, 1, ["SK", "VSS"], "SN"),
+    ("xm6", 10, 1, ["VSS", "NA", "VSS"], "VG"),
 ]
 
 NMOS_MIDDLE_ROW = [
-    ("xm2d", 10, 2, M2, "VBN"),
-    ("xm1", 10, 2, M1, "VBN"),
-    ("xm2e", 10, 2, M2, "VBN"),
-    ("xm6", 10, 1, ["VSS", "NA", "VSS"], "VG"),
     ("xm7", 10, 1, ["S7", "VCP", "S7"], "NA"),
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
     ("xbd", 0.42, 4, ["BD", "VSS"], "VBN"),
-    ("xbc", 4, 6, ["VSS", "VSS"], "BD"),
 ]
 
 NMOS_BOTTOM_ROW = [
-    ("xm2f", 10, 2, M2, "VBN"),
-    ("xm2g", 10, 2, M2, "VBN"),
-    ("xm2h", 10, 2, M2, "VBN"),
     ("xleak", 1, 0.15, ["SENSE", "VSS"], "VSS"),
     ("xclr", 0.42, 0.15, ["SENSE", "VSS"], "xstart.ENB"),
     ("xi1n xi2n", 0.42, 1, ["Q1", "VSS", "Q2"], ["SENSE", "Q1"]),
@@ -429,10 +459,15 @@ NMOS_BOTTOM_ROW = [
     ("xoffn", 0.42, 0.15, ["VSS", "VBN"], "xptat.ENB"),
     ("xoffa", 0.42, 0.15, ["VSS", "NA"], "xctat.ENB"),
     ("xb1n xb2n", 0.42, 1, ["BDB", "VSS", "BYP"], ["BD", "BDB"]),
+    ("xbc", 4, 6, ["VSS", "VSS"], "BD"),
 ]
 
+# the spines run over the left ends of the rows, so the matched arrays start to the right of them
+matched = []
 mirror = Row("mirror")
 place(mirror, "p", MIRROR_ROW)
+matched.append((mirror, mirror.x))
+place(mirror, "p", MIRROR_ARRAY)
 pmos = Row("pmos")
 place(pmos, "p", PMOS_ROW)
 nmos_top = Row("nmos_top")
@@ -441,23 +476,30 @@ nmos_middle = Row("nmos_middle")
 place(nmos_middle, "n", NMOS_MIDDLE_ROW)
 nmos_bottom = Row("nmos_bottom")
 place(nmos_bottom, "n", NMOS_BOTTOM_ROW)
+array_x = max(row.x for row in (nmos_top, nmos_middle, nmos_bottom))
+for row, table in zip((nmos_top, nmos_middle, nmos_bottom), M_ARRAY):
+    row.x = array_x
+    matched.append((row, array_x))
+    place(row, "n", table)
 
 # r2 and r3 on one unit, r3 spread so that both centroids fall within 0.1 place of the middle;
 # rb and r7 side by side
 resistors = Row("resistors")
-R3_PLACES = [2, 6, 11, 15, 19, 24, 28, 33, 37]
-order = ["dummy"] + ["r3" if k in R3_PLACES else "r2" for k in range(40)] + ["dummy"]
-resistor_array(resistors, "high", 1.41, 30, 0.6, order,
-               {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge")})
 order = ["dummy"] + ["rb"] * 24 + ["r7"] * 13 + ["dummy"]
 resistor_array(resistors, "high", 0.35, 6.75, 0.6, order,
                {"rb": ("CBD", "VBPC", "adjacent"), "r7": ("S7", "VSS", "adjacent")})
+R3_PLACES = [2, 6, 11, 15, 19, 24, 28, 33, 37]
+order = ["dummy"] + ["r3" if k in R3_PLACES else "r2" for k in range(40)] + ["dummy"]
+matched.append((resistors, resistors.x - 0.2))
+resistor_array(resistors, "high", 1.41, 30, 0.6, order,
+               {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge")})
 
-# ctat compensation: xccn1 to xccn15 at the free ends of the rows, xcc over them
-# the last gate is two 10 um fingers, so that its far corner stays within 15 um of a tap strip
-for row, w, fingers in [(nmos_top, 20, 5), (nmos_middle, 20, 4), (nmos_bottom, 20, 5), (resistors, 10, 2)]:
-    mos(row, "n", w, 20, ["VSS"] * (fingers + 1), "NA")
-mim(nmos_middle, nmos_middle.x - ISLAND_GAP - 50, -15, 50, "NA", "VSS")
+blocks = []
+
+# ctat compensation: xccn1 to xccn15 in a block beside the m1/m2 array, xcc over them
+ctat_block = gate_block("NA", 5, 3, 21.9)
+mim(ctat_block, ctat_block.gate_x + 3.0, 8.0, 50, "NA", "VSS")
+blocks.append(ctat_block)
 
 # output filter: rf, the bypass switch, then xcf1 to xcf8 under xcfm
 filt = Row("filter")
@@ -468,7 +510,7 @@ left, right = gate_bank(filt, "VCORE", 4, 22.5)
 mim(filt, (left + right) / 2 - 25, -3, 50, "VCORE", "VSS")
 rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors, filt]
 ARRAY_ROWS = [nmos_top, nmos_middle, nmos_bottom]
-REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom]), ("p", [resistors, filt])]
+REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom, resistors, filt])]
 
 # r1: six generic poly units in a column of their own, beside the rows; the dummies are bare
 # poly, so that they make no device
@@ -533,7 +575,7 @@ def build(path):
     # last channel
     def stack(extra):
         tracks, ring_y, offsets = {}, {}, []
-        y = -(RING_WIDTH + 1.0)
+        y = -(RING_WIDTH + 0.3)
         for i in range(count + 1):
             if i == count:
                 y -= extra
@@ -543,10 +585,10 @@ def build(path):
                 y -= TRACK_PITCH
                 tracks[(i, "upper", net)] = y
             for index, side in ring_sides[i]:
-                y -= 1.2
+                y -= 0.6
                 ring_y[(index, side)] = y - RING_WIDTH / 2
                 y -= RING_WIDTH
-            y -= 1.0 + padding[i]
+            y -= 0.4 + padding[i]
             for net in lower[i]:
                 y -= TRACK_PITCH
                 tracks[(i, "lower", net)] = y
@@ -555,20 +597,40 @@ def build(path):
                 x0, y0, x1, y1 = device_extent(rows[i])
                 offsets.append(y - y1)
                 y = y - y1 + y0 - RUNG_ROOM
-        return tracks, ring_y, offsets, channel_top + 1.0, y - 1.0 - RING_WIDTH
+        return tracks, ring_y, offsets, channel_top + 1.0, y - 0.3 - RING_WIDTH
 
+    # gate blocks stand beside the m1/m2 array, between the ring's top side and the tracks below the
+    # array; the channels inside the array grow until they fit
     outer_top = 0.0
-    tracks, ring_y, offsets, r1_y, outer_bottom = stack(0)
-    excess = r1_y + r1_length + 2.0 - (outer_top - RING_WIDTH - 1.0)
-    if excess > 0:
-        tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
+    extents = [device_extent(block) for block in blocks]
+    block_height = max((y1 - y0 for x0, y0, x1, y1 in extents), default=0)
+    first, last = rows.index(ARRAY_ROWS[0]), rows.index(ARRAY_ROWS[-1])
+    while True:
+        tracks, ring_y, offsets, r1_y, outer_bottom = stack(0)
+        excess = r1_y + r1_length + 2.0 - (outer_top - RING_WIDTH - 1.0)
+        if excess > 0:
+            tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
+        band_top = ring_y[(first, "top")] - RING_WIDTH / 2 - 0.55
+        band_bottom = max([tracks[(last + 1, "lower", net)] + 0.3 for net in lower[last + 1]]
+                          + [offsets[last + 1] + device_extent(rows[last + 1])[3] + 2.0])
+        shortage = block_height - (band_top - band_bottom)
+        if shortage <= 0:
+            break
+        for i in inside:
+            padding[i] += snap(shortage / len(inside) + 0.005)
 
     # across: outer ring, r1, region rings round the rows
-    r1_x = RING_WIDTH + 2.0
-    rows_x = r1_x + R1_WIDTH + 2.0 + RING_WIDTH + 1.5
-    region_left = rows_x - 1.5 - RING_WIDTH
-    region_right = rows_x + max(device_extent(row)[2] for row in rows) + 1.5 + RING_WIDTH
-    outer_right = region_right + 1.5
+    r1_x = RING_WIDTH + 0.5
+    rows_x = r1_x + R1_WIDTH + 0.5 + RING_WIDTH + 0.7
+    region_left = rows_x - 0.7 - RING_WIDTH
+    array_right = rows_x + max(device_extent(row)[2] for row in ARRAY_ROWS)
+    placed = []
+    x = array_right + 1.5
+    for block, (x0, y0, x1, y1) in zip(blocks, extents):
+        placed.append((block, x - x0, band_top - y1))
+        x += x1 - x0 + 1.5
+    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), x - 1.5) + 0.7 + RING_WIDTH
+    outer_right = region_right + 1.25
 
     for i, row in enumerate(rows):
         top.cell.add(gdstk.Reference(row.cell, (rows_x, offsets[i])))
@@ -583,6 +645,20 @@ def build(path):
         pins.append((net, r1_x + x, r1_y + y, count, "upper"))
     taps = [(net, rows_x + x, offsets[i] + y) for i, row in enumerate(rows) for net, x, y in row.taps]
 
+    # gate blocks: the tap strips meet the ring's right side, and the gates rise to the met4 lead of
+    # the mim above them
+    for block, block_x, block_y in placed:
+        top.cell.add(gdstk.Reference(block.cell, (block_x, block_y)))
+        taps += [(net, block_x + x, block_y + y) for net, x, y in block.taps]
+        for y in block.straps:
+            top.rect(MET1, block_x + block.width - 0.5, block_y + y - 0.25, region_right - RING_WIDTH / 2,
+                     block_y + y + 0.25)
+        lead = next(y for net, x, y in block.taps if net == block.net)
+        x, y = block_x + block.gate_x, block_y + lead
+        top.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        top.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        top.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
     # region rings and their tap strips; a pin joins each ring to its net's track below its top side
     for kind, members in REGIONS:
         first, last = rows.index(members[0]), rows.index(members[-1])
@@ -590,9 +666,9 @@ def build(path):
              region_right, ring_y[(first, "top")] + RING_WIDTH / 2)
         for i in range(first, last + 1):
             x0, y0, x1, y1 = device_extent(rows[i])
+            end = array_right + 0.5 if rows[i] in ARRAY_ROWS and blocks else region_right - RING_WIDTH
             for low in (offsets[i] + y1 + 0.9, offsets[i] + y0 - 1.4):
-                tap_strip(top, kind, region_left + RING_WIDTH, low, region_right - RING_WIDTH, low + 0.5,
-                          metal=False)
+                tap_strip(top, kind, region_left + RING_WIDTH, low, end, low + 0.5, metal=False)
         pins.append(("VDD" if kind == "n" else "VSS", region_left + RING_WIDTH / 2,
                      ring_y[(first, "top")], first, "lower"))
 
@@ -608,6 +684,9 @@ def build(path):
     spine_x = {net: rows_x + 0.5 + k * PORT_PITCH for k, net in enumerate(PORTS)}
     spine_x.update({net: rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
                     for k, net in enumerate(spined)})
+
+    lane = max(spine_x.values()) + SPINE_WIDTH / 2 - rows_x
+    assert all(lane + 0.3 < x for row, x in matched), lane
 
     for key, xs in spans.items():
         y = tracks[key]
@@ -633,6 +712,8 @@ def build(path):
         ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
         high = outer_top - 0.5 if net in PORTS else max(ys) + 0.3
         low = min(ys) - 0.3
+        if net in BOTTOM_PORTS:
+            high, low = max(ys) + 0.3, outer_bottom + 0.5
         if net in SPINE_JUMPS:
             top.rect(MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, low + 1.2)
             top.rect(MET4, x - 0.3, low + 0.4, x + 0.3, low + 3.0)
@@ -647,8 +728,9 @@ def build(path):
                 top.rect(MET4, min(tx, x - 0.3), y - 0.4, max(tx, x + 0.3), y + 0.4)
                 top.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         if net in PORTS:
-            top.rect(MET3_PIN, x - SPINE_WIDTH / 2, high - 0.8, x + SPINE_WIDTH / 2, high)
-            top.cell.add(gdstk.Label(net, (snap(x), snap(high - 0.4)), layer=MET3_PIN[0],
+            end = low + 0.8 if net in BOTTOM_PORTS else high
+            top.rect(MET3_PIN, x - SPINE_WIDTH / 2, end - 0.8, x + SPINE_WIDTH / 2, end)
+            top.cell.add(gdstk.Label(net, (snap(x), snap(end - 0.4)), layer=MET3_PIN[0],
                                      texttype=MET3_PIN[1]))
 
     ring(top, "p", 0, outer_bottom, outer_right, outer_top)
