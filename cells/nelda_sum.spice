@@ -94,5 +94,6 @@ xcf8 VSS VCORE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 
 xcfm VCORE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * bypass of rf while the core starts, so that r3 charges cf in about 1.4 us instead of 66 us
-xmbyp VR3 BYP VCORE VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* w=1 keeps the charge it leaves on cf when it opens near 0.25 mV at vcore, where w=4 left 0.5 mV
+xmbyp VR3 BYP VCORE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends nelda_sum

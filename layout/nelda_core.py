@@ -505,7 +505,7 @@ blocks.append(ctat_block)
 filt = Row("filter")
 resistor_array(filt, "high", 0.35, 50, 0.6, ["dummy"] + ["rf"] * 60 + ["dummy"],
                {"rf": ("VR3", "VCORE", "adjacent")})
-mos(filt, "n", 4, 0.15, ["VR3", "VCORE"], "BYP")
+mos(filt, "n", 1, 0.15, ["VR3", "VCORE"], "BYP")
 left, right = gate_bank(filt, "VCORE", 4, 22.5)
 mim(filt, (left + right) / 2 - 25, -3, 50, "VCORE", "VSS")
 rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors, filt]
