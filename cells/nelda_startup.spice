@@ -44,7 +44,7 @@ xlka NKA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=
 xlkb NA SK NKA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * filter bypass: bd sits at vdd while disabled and while the loop starts, then a vbn copy lets it fall,
-* and two inverters turn it into a clean release of byp 10 to 15 us later
+* and two inverters turn it into a clean release of byp some 15 to 35 us later
 xbe BD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xbk BD SK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xbd BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -1,7 +1,7 @@
 nelda-ref voltage reference
 ===========================
 
-nelda-ref is a MOS-only current-mode voltage reference for the 10-bit SAR ADC of a low-power receiver on SKY130 (sky130A, nfet_01v8 and pfet_01v8). A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a core voltage of 0.45 V. A two-stage buffer gains it by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling, which feeds the ADC's capacitive DAC. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D), moved to SKY130 and given a buffer, a range pin and an enable pin. There is no trim. Every figure below is taken before trim.
+nelda-ref is a MOS-only current-mode voltage reference for the 10-bit SAR ADC of a low-power receiver on SKY130 (sky130A, nfet_01v8 and pfet_01v8). A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a core voltage of 0.45 V. An RC low-pass of 3.0 Mohm into 22 pF carries it to VCORE. A two-stage buffer gains VCORE by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling, which feeds the ADC's capacitive DAC. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D), moved to SKY130 and given a buffer, a range pin and an enable pin. There is no trim. Every figure below is taken before trim.
 
 .. code-block:: text
 
@@ -11,7 +11,7 @@ nelda-ref is a MOS-only current-mode voltage reference for the 10-bit SAR ADC of
           │  (kick)       (M1..M4, R1)       │   (M5..M9, R2)        │
           │               │                  │ VCP                   │
           │               ▼                  ▼                       │
-          │              nelda_sum (M10, M11, R3) ──► VCORE 0.45 V   │
+          │              nelda_sum (M10, M11, R3, RF, CF) ─► VCORE   │
           │               └─ IBP ───────────────────┐     │          │
           └──────────── nelda_core (drawn) ─────────┼─────┘          │
                                                     ▼                │
@@ -26,10 +26,10 @@ Sources and runs
 Each figure names its source:
 
 - extracted core: a transistor-level run of the whole nelda_ref in which nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance, and the buffer, divider and decoupling from their schematics (kit devices with junction areas and estimated wire loads).
-- schematic: a run of block schematics only.
+- schematic: a run of block schematics only (the core's four blocks wired as in nelda_core for rows kick, iptat and core_headroom).
 - model: ``nelda/model.py``, from block runs of the schematics at the same corner.
 
-Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in the CI run of commit acb6c17, or from run B, ``signoff run signoff/nelda_core.toml`` in the same CI run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
+Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit 96685c0, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
 
 Pins
 ----
@@ -107,102 +107,123 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - source
    * - output voltage, 0.9 V range
      - 810 to 990 (882 to 918 at tt)
-     - 895.4
-     - 902.1
-     - 904.7
+     - 892.7
+     - 898.4
+     - 900.4
      - mV
      - extracted core, rows vref and vref_typ
    * - output voltage, 0.6 V range
      - 540 to 660 (588 to 612 at tt)
-     - 597.1
-     - 601.6
-     - 603.3
+     - 596.1
+     - 600.0
+     - 601.5
      - mV
      - extracted core, rows vref_lo and vref_lo_typ
    * - temperature coefficient, box method, -40 to 85 C
      - at most 200
-     - 16.3
-     - 16.3
-     - 53.4
+     - 20.3
+     - 20.3
+     - 46.9
      - ppm/C
      - extracted core, row tc
    * - output mismatch sigma at 27 C, 30 samples
      - at most 10
-     -
-     - 6.46
-     -
+     - 
+     - 6.06
+     - 
      - mV
      - extracted core, row mismatch
    * - output mismatch sigma at ss_cold and ff_hot, 30 samples each
      - at most 10
-     - 6.03
-     -
-     - 6.96
+     - 5.61
+     - 
+     - 6.71
      - mV
      - extracted core, row mismatch_extremes
    * - output in every mismatch sample, 90 samples
      - 810 to 990
-     - 884.0
-     -
-     - 916.8
+     - 878.4
+     - 
+     - 914.4
      - mV
      - extracted core, row mismatch_window
    * - DC supply rejection at VREF
      - at least 40
-     - 46.9
-     - 48.4
-     - 54.1
+     - 44.8
+     - 47.9
+     - 62.1
      - dB
      - extracted core, row psrr_dc
    * - DC supply rejection at VREF, 0.6 V range
-     -
-     - 50.8
-     - 52.2
-     - 57.2
+     - 
+     - 49.5
+     - 52.1
+     - 63.9
      - dB
      - extracted core, bench psrr
+   * - least supply rejection at VREF, 1 Hz to 100 MHz
+     - at least 38
+     - 44.8
+     - 47.9
+     - 53.4
+     - dB
+     - extracted core, row psrr_worst
+   * - least supply rejection at VREF, 1 Hz to 100 MHz, 0.6 V range
+     - at least 38
+     - 49.5
+     - 52.1
+     - 56.3
+     - dB
+     - extracted core, row psrr_worst_lo
    * - peak deviation under a 50 mV, 10 MHz supply square wave behind 10 ohm
      - at most 10
-     - 1.24
-     - 1.48
-     - 1.94
+     - 0.115
+     - 0.203
+     - 0.203
      - mV
      - extracted core, row ripple
+   * - peak deviation under a 50 mV, 500 kHz supply square wave behind 10 ohm
+     - at most 1
+     - 0.093
+     - 0.154
+     - 0.237
+     - mV
+     - extracted core, row ripple_500k
    * - error at each SAR DAC bit decision, 20 MHz bit rate
      - at most 2
-     - 0.71
-     - 0.94
-     - 1.20
+     - 0.69
+     - 0.88
+     - 1.12
      - mV
      - extracted core, row dac
    * - output sag under a 1.4 uA load step
      - at most 1
-     - 0.46
-     - 0.58
-     - 0.77
+     - 0.38
+     - 0.49
+     - 0.65
      - mV
      - extracted core, row load_sag
    * - settling after a 1 us supply ramp, both supplies
-     - at most 50
-     - 14.4
-     - 20.0 to 21.7
-     - 32.6
+     - at most 50 (25)
+     - 11.5
+     - 12.8 to 13.7
+     - 17.0
      - us
-     - extracted core, row ramp_1us
+     - extracted core, rows ramp_1us and quick_ramp_1us
    * - settling after a 10 us supply ramp, both supplies
-     - at most 50
-     - 21.1
-     - 27.0 to 29.3
-     - 40.4
+     - at most 50 (25)
+     - 18.0
+     - 19.7 to 21.3
+     - 24.7
      - us
-     - extracted core, row ramp_10us
+     - extracted core, rows ramp_10us and quick_ramp_10us
    * - settling from the EN edge, supply steady, both supplies
-     - at most 50
-     - 14.0
-     - 19.6 to 21.3
-     - 32.0
+     - at most 50 (25)
+     - 11.5
+     - 12.9 to 13.9
+     - 16.9
      - us
-     - extracted core, row startup_en
+     - extracted core, rows startup_en and quick_startup_en
    * - settling after the end of a 1 ms supply ramp, both supplies
      - at most 50
      - 0
@@ -212,46 +233,69 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, row startup_slow
    * - supply current, enabled, DAC idle
      - at most 100 at tt
-     -
-     - 69.2
-     -
+     - 
+     - 75.1
+     - 
      - uA
      - extracted core, row idd
    * - supply current with EN low
      - at most 1000
-     - 0.18
+     - 0.17
      - 0.51
      - 53.5
      - nA
      - extracted core, row idd_off
    * - buffer phase margin, worse of the two ranges
      - at least 60
-     - 65.7
-     - 67.6
      - 68.8
+     - 70.1
+     - 71.2
      - deg
      - extracted core, row pm_buf
+   * - buffer phase margin in 30 mismatch samples at ss_cold and ff_hot each
+     - at least 60
+     - 67.7
+     - 
+     - 73.7
+     - deg
+     - extracted core, row pm_buf_mismatch
    * - CTAT loop phase margin
      - at least 60
-     - 63.7
-     - 65.3
-     - 67.1
+     - 61.5
+     - 63.5
+     - 66.0
      - deg
      - extracted core, row pm_ctat
+   * - output noise, 10 Hz to 1 MHz (.noise estimate)
+     - at most 100
+     - 73.4
+     - 77.9
+     - 80.8
+     - uV rms
+     - extracted core, row noise_hf
+   * - output noise, 0.1 to 10 Hz (.noise estimate)
+     - at most 45
+     - 35.3
+     - 35.8
+     - 35.8
+     - uV rms
+     - extracted core, row noise_lf
    * - model against the transistors, 0.9 V range, -40 to 85 C
      - at most 3
-     - 0.42
-     - 0.42
-     - 0.83
+     - 0.41
+     - 0.41
+     - 0.76
      - mV
      - model against extracted core, row model
    * - model against the transistors, 0.6 V range
-     -
-     - 0.28
-     - 0.28
-     - 0.51
+     - 
+     - 0.27
+     - 0.27
+     - 0.50
      - mV
      - model against extracted core, bench model
+
+Limits in parentheses are the project's own quick rows, at both supply ends of every corner.
 
 The stretch rows gate nothing and are met at every corner:
 
@@ -268,17 +312,17 @@ The stretch rows gate nothing and are met at every corner:
    * - temperature coefficient at tt (row tc_typ)
      - at most 90
      -
-     - 16.3
+     - 20.3
      -
      - ppm/C
    * - supply rejection at 100 kHz (row psrr_100k)
      - at least 25
-     - 31.0
-     - 35.1
-     - 38.4
+     - 45.9
+     - 50.5
+     - 54.9
      - dB
 
-Both are from the extracted core. At 100 kHz the 0.6 V range gives 34.3 to 42.0 dB.
+Both are from the extracted core. At 100 kHz the 0.6 V range gives 50.7 to 59.3 dB.
 
 Temperature behaviour
 ---------------------
@@ -297,29 +341,29 @@ The model writes VCORE(T) = R3(T) (a_P V_R1(T)/R1(T) + a_C V_GS6(T)/R2(T)) and V
      - ff_hot
      - unit
    * - box TC, 0.9 V range
-     - 15.3
-     - 55.4
-     - 22.8
+     - 17.5
+     - 47.8
+     - 25.7
      - ppm/C
    * - box TC, 0.6 V range
-     - 15.3
-     - 55.3
-     - 22.8
+     - 16.6
+     - 46.4
+     - 24.9
      - ppm/C
    * - curvature, 0.9 V range
-     - 0.42
-     - 0.39
-     - 0.42
+     - 0.44
+     - 0.40
+     - 0.44
      - uV/C²
    * - curvature, 0.6 V range
-     - 0.28
-     - 0.26
-     - 0.28
+     - 0.29
+     - 0.24
+     - 0.29
      - uV/C²
-   * - zero-slope temperature, both ranges
-     - 24.4
-     - 86.5
-     - 7.8
+   * - zero-slope temperature, 0.9 V and 0.6 V range
+     - 18.7, 20.1
+     - 75.8, 81.6
+     - 4.5, 5.0
      - C
    * - R1, R2, R3 at 27 C
      - 29.0, 222.8, 64.7
@@ -327,29 +371,31 @@ The model writes VCORE(T) = R3(T) (a_P V_R1(T)/R1(T) + a_C V_GS6(T)/R2(T)) and V
      - 25.1, 191.5, 55.6
      - kohm
    * - mirror ratios a_P and a_C at 27 C
-     - 1.000031, 2.000026
-     - 0.999997, 2.000073
-     - 1.000037, 2.000011
-     -
-   * - buffer output offset, 0.9 V and 0.6 V range
-     - 0.15, 0.27
-     - -0.26, 0.02
-     - 0.45, 0.46
+     - 1.000017, 2.000014
+     - 0.999997, 2.000030
+     - 1.000010, 2.000007
+     - 
+   * - buffer output offset at 27 C, 0.9 V and 0.6 V range
+     - -3.15, -1.22
+     - -3.71, -1.50
+     - -2.73, -0.99
      - mV
 
-R1 (res_generic_po) has tc1 = 892 ppm/C and tc2 = 0.84 ppm/C², and R2 and R3 (res_high_po_1p41) 492 ppm/C and 1.18 ppm/C² at every corner. At ss_cold the zero-slope point lies above 85 C, so the curve falls over the whole range and the box TC is at its largest there. The model's largest error falls between the block temperatures, where a parabola through three points stands in for VGS6(T).
+R1 (res_generic_po) has tc1 = 892 ppm/C and tc2 = 0.84 ppm/C², and R2 and R3 (res_high_po_1p41) 492 ppm/C and 1.18 ppm/C² at every corner. Each block run is checked to have run at its own temperature, read back from its log. At ss_cold the zero-slope point lies at 76 C on the 0.9 V range (82 C on the 0.6 V range), near the hot end, so the curve falls over most of the range and the box TC is at its largest there. The buffer's offset differs between the ranges because its loop gain is finite (45 to 48 dB on the 0.9 V range). The whole-circuit sweep runs at a relative tolerance of 1e-5, at which a tighter one moves no point by more than 0.005 mV. The model's largest error falls between the block temperatures, where a parabola through three points stands in for VGS6(T).
 
 Supply rejection
 ----------------
 
-The buffer's output device is driven from a PMOS diode at VDD, so its DC supply rejection equals the loop gain. The rejection falls from about 10 kHz and is least between 500 and 800 kHz: 19.8 dB on the 0.9 V range and 18.7 dB on the 0.6 V range, both at ss_cold (21.6 and 21.9 dB at tt). Above 1 MHz the decoupling carries it. The specification bounds only DC and 100 kHz, and the 50 mV, 10 MHz supply square wave moves the output by at most 1.94 mV.
+The buffer's output device is driven from a PMOS diode at VDD, so its DC supply rejection equals the loop gain, and the least rejection at VREF over 1 Hz to 100 MHz now lies at DC at tt and ss_cold (44.8 dB at ss_cold) and near 450 kHz at ff_hot (53.4 dB). Above about 2 MHz the decoupling carries it.
+
+VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT loop's crossover they follow the supply through the cascodes' capacitance. At ss_cold VX falls from 69.0 dB at DC to 20.2 dB at 500 kHz and 17.1 dB at 1 MHz, and R3's top follows it through M11. Before the filter, VCORE fell in the same way (58.8 dB at DC, 15.1 dB at 1 MHz), and the buffer passed it to VREF with its gain of 2 up to its crossover near 0.7 MHz, which put the least rejection at VREF at 19.8 dB near 500 kHz. The filter between R3 and VCORE (3.0 Mohm into 22 pF, a pole near 2.4 kHz) now holds VCORE at 54 dB or more over the whole band at every corner (ss_cold: 61.9 dB at 100 kHz, 60.3 dB at 500 kHz, 54.4 dB near 18 MHz). The figures are from bench psrr in run A, which writes the rejection of VREF, VCORE and VX.
 
 .. image:: psrr.png
 
 Start-up, enable and range
 --------------------------
 
-After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (0.3 V at tt, twice R3 a_P IPTAT), holds there for 10 to 20 us and then climbs to its final value. The length of the plateau fits the time that M5's 1.2 uA takes to charge the CTAT loop's 55 pF at NA by a few hundred millivolts, an estimate that no run has probed. The kick's current 40 us after the enable edge is at most 5.1e-8 % of the core current (row kick, schematics of nelda_startup and nelda_ptat). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.29 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
+After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (about 0.23 V at ss_cold and 0.3 V at tt) and pauses there for at most 3.5 us (less than 1 us at ff_hot). While VX lies more than about 100 mV under M6's VGS, a second sense node in nelda_startup switches a start current of about 10 uA (a PTAT copy) into NA, the CTAT loop's 55 pF, which carries NA to its operating point in about 4 us where M5's 1.2 uA alone took 10 to 20 us. The start current stops once VX has risen that far, 6.5 to 10.7 us after the EN edge, and the output climbs to its final value. During start-up the filter resistor RF is bypassed, so that R3 charges CF directly (65 kohm into 22 pF), and the bypass opens 17 to 36 us after the start current stops (23 to 47 us after the EN edge), long after VR3 has settled. EN low closes the bypass again, so CF follows R3 to VSS. At ss_cold and 1.62 V the last 2 us of a start are set by the buffer slewing the 1 nF decoupling at about 64 mV/us. The kick's current 40 us after the enable edge is at most 5.0e-8 % of the core current (row kick, schematics of the core's blocks). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.28 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
 
 .. image:: startup.png
 
@@ -366,27 +412,27 @@ With EN low every bias is off and VREF is pulled to VSS, within 0.1 uV of it at 
      - unit
      - row
    * - RANGE falls, 0.9 V to 0.6 V range, to within 1 %
-     - 2.45
-     - 3.31
-     - 4.53
+     - 2.00
+     - 2.74
+     - 4.16
      - us
      - range_down
    * - RANGE rises, 0.6 V to 0.9 V range, to within 1 %
-     - 2.15
-     - 3.06
-     - 4.86
+     - 2.29
+     - 3.27
+     - 5.30
      - us
      - range_up
    * - EN rises after 50 us low, to within 1 %
-     - 13.9
-     - 20.2
-     - 31.8
+     - 11.4
+     - 13.2
+     - 16.8
      - us
      - reenable
 
 .. image:: modes.png
 
-These rows are the project's own, with the 50 us bound of the start-up rows. All figures are from the extracted core in run A. VREF returns to its earlier value after the enable pulse.
+These rows are the project's own, with the 50 us bound of the start-up rows. Row quick_reenable holds the enable pulse to 25 us at both supply ends of every corner (11.4 to 16.8 us). All figures are from the extracted core in run A. VREF returns to its earlier value after the enable pulse.
 
 DAC load
 --------
@@ -398,7 +444,7 @@ Each bit decision of the SAR DAC draws charge from the decoupling, and the buffe
 Output noise
 ------------
 
-ngspice's devices are silent in transient and it has no periodic noise analysis, so these figures are estimates from .noise. The whole-circuit figure is a .noise run of nelda_ref on the extracted core at its operating point. The estimate adds the .noise runs of the blocks: the summing block's noise at VCORE, carried to VREF by the buffer's closed-loop gain, and the buffer's own noise with its input forced. Before the sum is taken, each poly resistor type is checked to make its full thermal noise in .noise (ratio to 4kTR of 1.000 for res_high_po_1p41 and res_generic_po).
+ngspice's devices are silent in transient and it has no periodic noise analysis, so these figures are estimates from .noise. The whole-circuit figure is a .noise run of nelda_ref on the extracted core at its operating point. The estimate adds the .noise runs of the blocks: the summing block's noise at VCORE (the core with its filter), carried to VREF by the buffer's closed-loop gain, and the buffer's own noise with its input forced. Before the sum is taken, each poly resistor type is checked to make its full thermal noise in .noise (ratio to 4kTR of 1.000 for res_high_po_1p41 and res_generic_po).
 
 .. list-table::
    :header-rows: 1
@@ -410,39 +456,70 @@ ngspice's devices are silent in transient and it has no periodic noise analysis,
      - unit
      - ss_cold to ff_hot, whole circuit
    * - density at 10 Hz
-     - 6746
-     - 6754
+     - 5761
+     - 5718
      - nV/√Hz
-     - 6580 to 6694
+     - 5680 to 5713
    * - density at 1 kHz
-     - 956
-     - 957
+     - 843
+     - 840
      - nV/√Hz
-     - 936 to 945
+     - 817 to 856
    * - density at 100 kHz
-     - 381
-     - 380
+     - 70.3
+     - 69.9
      - nV/√Hz
-     - 361 to 379
-   * - integrated, 0.1 to 10 Hz
-     - 40.9
-     - 41.0
+     - 68.5 to 69.8
+   * - integrated, 0.1 to 10 Hz (row noise_lf, at most 45)
+     - 35.8
+     - 35.5
      - uV rms
-     - 39.9 to 40.6
-   * - integrated, 10 Hz to 1 MHz
-     - 304
-     - 302
+     - 35.3 to 35.4
+   * - integrated, 10 Hz to 1 MHz (row noise_hf, at most 100)
+     - 77.9
+     - 77.7
      - uV rms
-     - 269 to 328
+     - 73.4 to 80.8
 
 .. image:: noise.png
 
-Flicker noise dominates below about 10 kHz. Of the estimate from 10 Hz to 1 MHz at tt, the CTAT generator gives 45 %, the PTAT pair and R1 16 %, the buffer 16 %, the summing mirrors 11 %, the PTAT mirror and cascode bias 10 % and R3 3 %. The largest single device is M8, the CTAT loop's PMOS diode. Note that 304 uV rms is about a third of the ADC's LSB on the 0.9 V range (0.88 mV). No row of the specification limits it.
+Flicker noise dominates below about 1 kHz, and above the filter's pole near 2.4 kHz the buffer's own noise sets the density. The noise bench prints each group's share of the estimate from 10 Hz to 1 MHz. At tt they are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - group (bench noise, run A, tt)
+     - uV rms
+     - share of the power
+   * - buffer (nelda_amp, nelda_fbdiv, nelda_decap)
+     - 53.6
+     - 47.6 %
+   * - PTAT pair M1, M2 and R1
+     - 33.9
+     - 19.0 %
+   * - filter RF and CF (kT/C of CF)
+     - 27.1
+     - 12.2 %
+   * - CTAT generator
+     - 25.5
+     - 10.8 %
+   * - PTAT mirror, cascodes and cascode bias
+     - 18.4
+     - 5.6 %
+   * - summing mirrors M10 and M11
+     - 16.5
+     - 4.5 %
+   * - R3
+     - 3.9
+     - 0.26 %
+
+The core and its filter give 56 uV rms and the buffer 54 uV rms, with the same split within 5 uV at ss_cold and ff_hot. The CTAT loop peaks near its crossover at 220 to 260 kHz. Before the filter that peak made M8, the CTAT loop's PMOS diode, the largest source at 316 kHz (26 % there and none below 10 kHz, in the CI run of commit acb6c17), but it now lies two decades above the filter's pole. 77.9 uV rms is about a tenth of the ADC's LSB on the 0.9 V range (0.88 mV).
 
 Area and layout
 ---------------
 
-The drawn core measures 186.5 x 242.6 um, 45349 um² as run B reports it, with 3.05 pF of extracted wiring capacitance. Magic DRC and the kit's KLayout deck are clean and netgen LVS matches.
+The drawn core measures 189.4 x 231.0 um, 43,861 um² as run B reports it (row core_area, at most 45,349 um²), with 3.52 pF of extracted wiring capacitance, 2.48 pF of it on VSS and 1.41 pF on VDD. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check (``make antenna``) finds no violation. The output filter is the bottom row, 143 x 61 um: RF's sixty units take 60 x 54 um, and CF's eight gates with the 50 x 50 um MIM over them the rest.
 
 .. image:: layout.png
 
@@ -456,6 +533,8 @@ Not verified
 - Noise is an estimate from .noise at each corner's operating point. No transient noise, and no noise of the DAC's switching, was simulated.
 - Mismatch is sampled with 30 fixed-seed samples at each corner. The tails beyond that are not known.
 - The sign-off corners are tt, ss_cold and ff_hot. The crossings of supply, temperature and passive corners (sf and fs process excluded) were run once outside CI by ``make crossings`` and are recorded in doc/crossings.rst.
-- The kick's share of the core current comes from a block bench of the start-up and PTAT schematics, because device currents inside the extracted core cannot be probed.
+- The kick's share of the core current and the headroom of the core's mirror units come from block benches of the core's four schematics, because device quantities inside the extracted core cannot be probed.
+- The drop along the mirror's source line (0.73 mV at 21.6 uA) is a calculation in the layout script, since the extraction holds capacitance only.
+- When the filter's bypass opens, 23 to 47 us after the enable edge, VREF steps by about -0.5 mV and recovers with the filter's 66 us time constant. No row covers it (scratch runs of the extracted core).
 - There is no trim, no ESD protection and no model of the package, bond wires or supply network beyond the bench's 10 ohm source.
 - Ageing, hysteresis and the effect of mechanical stress on the output were not simulated.

@@ -165,3 +165,85 @@ These cases failed in runs made while the core was finished and drawn, and each 
      - These decks probe the extraction's flat net names, and their node sets use the same names.
      - every row on the extracted core in the whole run
      - every row has its figure at every corner
+
+Review of the built IP
+----------------------
+
+Once every row of the specification was met, the landed IP was read again: the circuits, benches and waveforms, the drawn core and its extraction, the model, the noise estimate and the datasheet. The cases below came out of that reading, and DR5-3 out of a reading of the work that followed it. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit CIHASH, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR4-1
+     - The supply rejection at VREF fell to 19.8 dB near 500 kHz at ss_cold, between the frequencies that the rows sample. VCORE and VX, resistor-loaded nodes fed by PMOS cascodes, follow the supply there, and the buffer passed VCORE with its gain of 2 up to its crossover.
+     - high
+     - An RC low-pass between R3 and VCORE (RF, 3.0 Mohm of 0.35 um poly, into CF, 22 pF of MOS gate under a MIM), with no DC current through RF. VX needs no filter of its own, because it reaches VREF only through R3. The psrr bench sweeps to 100 MHz and writes the rejection of VREF, VCORE and VX.
+     - rows psrr_worst and psrr_worst_lo (bench psrr), ripple_500k (bench ripple_500k)
+     - least rejection 44.8 dB on the 0.9 V range and 49.5 dB on the 0.6 V range, both at ss_cold and at DC; VCORE at 54 dB or more over the band; 500 kHz ripple at most 0.24 mV
+   * - DR4-2
+     - NA (55 pF) sat at VSS while EN was low and charged from M5's 1.2 uA once the PTAT core ran, so VREF waited on a 0.24 V plateau for about 20 us, which set startup_en and ramp_10us.
+     - medium
+     - A second sense node in nelda_startup switches a PTAT start current of about 10 uA into NA while VX lies more than about 100 mV under M6's VGS. The start-up also bypasses RF until 17 to 36 us after the start current stops, and EN low closes the bypass again. Four attempts that fell short are in doc/failures.rst.
+     - rows quick_startup_en, quick_ramp_1us, quick_ramp_10us and quick_reenable at both supply ends (benches startup, ramp and modes); the ramp bench in ``make crossings``
+     - at most 16.9, 17.0, 24.8 and 16.8 us, all at ss_cold and 1.62 V; idd_off at most 53.5 nA; kick at most 5.0e-8 %
+   * - DR4-3
+     - The CTAT mirror units M8, M9 and M11 kept 40 mV over VDSAT at ss_cold, because they share VBPC with the PTAT mirror while carrying less current per unit at -40 C, and the cascodes' body effect leaves them only about 0.1 V under the unit's VSG.
+     - medium
+     - RB grown from 16 to 24 units (225 mV below the half-unit diode), and the netlist's comment corrected.
+     - row core_headroom (bench core_headroom, the core's four schematics with the buffer as load); the same bench in ``make crossings``
+     - 79.3 mV at ss_cold (M9), 112 mV for the PTAT units; every cascode 0.58 V or more over its VDSAT
+   * - DR4-4
+     - stab_buf held four copies of the circuit, which drew four mismatch samples, so pm_buf had never run under mismatch.
+     - low
+     - stab_buf is one copy, switching range and injection by alterparam and reset, with the core checked after every operating point.
+     - row pm_buf_mismatch (30 samples at ss_cold and ff_hot); stab_buf under 30 samples at slow MOS with low passives, -40 C and 1.62 V in ``make crossings``
+     - every one of 60 samples at 67.7 deg or more (ff_hot); crossing in doc/crossings.rst
+   * - DR4-5
+     - signoff runs no antenna check, and Magic's found one violation in the core: the gate of xoffa on xctat.ENB under a 139 um met3 spine.
+     - high
+     - The xctat.ENB spine reaches xoffa's gate through met4, and the track of the SK gates reaches its spine through met3. ``make antenna`` runs Magic's check on every drawn GDS in CI and fails on any violation, a run that does not finish, or output it cannot read; the pending row antenna says that it stands in.
+     - ``make antenna`` in ``.ci/run``; tests of nelda/antenna.py
+     - no violation on nelda_core
+   * - DR4-6
+     - The core's matching is weaker than its netlist's reasons (mirror units in sequence, no dummies round the M1/M2 array, the mirror's sources on one met2 line, spines over matched units, single vias), and 39 % of its area carries devices.
+     - medium
+     - The redraw for the new devices keeps the core under its old area (row core_area), moves the met3 spine lane off the matched arrays, labels VCORE beside the filter, and prints the source-line drop (0.73 mV at 21.6 uA over 164 um of met2). The matching floorplan comes with the trim.
+     - row core_area in signoff/nelda_core.toml; LVS and every row on the extraction
+     - 43,861 um²; the mirror, the M1/M2 array and the R2/R3 array are still drawn as before
+   * - DR4-7
+     - The model's buffer operating points ran at the header's temperature, because ``reset`` drops an ``option temp`` set before it, so at tt every buffer run was at 27 C.
+     - high
+     - The temperature is set again after every reset and alterparam in the model and noise benches, and every block run's temperature is read back from its log; the command fails when one differs or is missing. The datasheet's model table and zero-slope sentence are taken from the new run.
+     - row model (bench model); tests of the temperature check
+     - err_mv 0.41, 0.55 and 0.76 mV at tt, ss_cold and ff_hot; zero-slope point 75.8 C at ss_cold
+   * - DR4-8
+     - The whole-circuit temperature sweeps ran at default tolerance and were not smooth (a 0.30 mV step at 40 C at ss_cold), and the worst err_mv fell on it.
+     - medium
+     - Both sweeps (model and tc) run at a relative tolerance of 1e-5, where a tighter setting moves no point by more than 0.0044 mV and costs no time (recorded in doc/failures.rst).
+     - rows model and tc
+     - tc 20.3 to 46.9 ppm/C
+   * - DR4-9
+     - Three mutations of the model (gain inverted, a_P taken from i11, VGS6 replaced by V_R1) passed every test, and the node-set test checked only the line's format.
+     - medium
+     - Tests that call the parameter code on known block runs, and a node-set test that reads the block deck as written.
+     - tests/test_model.py, each mutation applied by hand and removed
+     - each mutation fails two tests; an empty node set fails the node-set test
+   * - DR4-10
+     - The documents put most of the core's wiring capacitance on VDD, called the mirror interdigitated, gave R3's noise share as 3 % and M8 as the largest source, labelled one noise curve only, and put the supply-rejection dip on the buffer.
+     - low
+     - Corrected from the runs: VSS holds the most wiring capacitance, the mirror's order is given as drawn, the noise shares are printed by the noise bench and copied from it, both curves are labelled .noise estimates, and the datasheet says what the node data show.
+     - README and datasheet against run A
+     - —
+   * - DR5-3
+     - A capacitor at VCORE alone does not halve the noise: the buffer's own 121 uV rms stays, and a capacitor against R3's 65 kohm would need about 100 pF.
+     - medium
+     - Noise budgeted by block. RF and CF leave the core and filter at 56 uV rms at tt. The buffer's loads are three series units of w = 1, l = 2 um, and its divider is four 25.8 kohm units, which leave the buffer at 54 uV rms. The noise bench prints each group's share in uV.
+     - rows noise_hf and noise_lf (bench noise, .noise estimates), row noise_estimate
+     - 73.4 to 80.8 uV rms from 10 Hz to 1 MHz and 35.3 to 35.8 uV rms from 0.1 to 10 Hz

@@ -171,7 +171,7 @@ The first start current into NA was a PTAT copy of W = 20 um, L = 0.5 um, switch
 Filter bypass released too early
 --------------------------------
 
-The bypass across the filter resistor was first driven straight from a capacitor that a VBN copy discharges once the CTAT loop's kick stops. Its gate fell linearly from VDD, so the switch was only weakly on while the loop was still settling, and it opened 3 to 6 us after the kick. VCORE was left 4 to 9 mV below VR3 at tt and ff_hot, and with the filter's time constant the output crept back over some 100 us, at the edge of the 1 % band. The delay node now drives two inverters, so the switch (W = 4 um) stays fully on until VR3 has settled and then opens at once, 10 to 15 us after the kick, with VCORE within 0.2 mV of VR3 at the three corners.
+The bypass across the filter resistor was first driven straight from a capacitor that a VBN copy discharges once the CTAT loop's kick stops. Its gate fell linearly from VDD, so the switch was only weakly on while the loop was still settling, and it opened 3 to 6 us after the kick. VCORE was left 4 to 9 mV below VR3 at tt and ff_hot, and with the filter's time constant the output crept back over some 100 us, at the edge of the 1 % band. The delay node now drives two inverters, so the switch (W = 4 um) stays fully on until VR3 has settled and then opens at once, 17 to 36 us after the kick on the extracted core, with VCORE within 0.25 mV of VR3 at the three corners once the switch was made 1 um wide (0.5 mV at 4 um).
 
 Filter of 2 Mohm and 27 pF
 --------------------------
@@ -182,17 +182,13 @@ Headroom of the CTAT mirror units
 ---------------------------------
 
 With 16 units in RB (150 mV below the half-unit diode) the CTAT mirror units M8, M9 and M11 kept 40 mV of VSD over VDSAT at ss_cold (bench core_headroom), against 73 mV for the PTAT units. They share VBPC while carrying less current per unit at -40 C, and their cascodes' body effect leaves the cascode VSG only about 0.1 V under the unit's. RB now has 24 units (225 mV), which gives 79 mV to the CTAT units and 112 mV to the PTAT units at ss_cold, with every cascode still 0.58 V or more over its VDSAT.
+
 Temperature sweeps at default tolerance
 ---------------------------------------
 
 The whole-circuit temperature sweeps (bench tc and the model's whole-circuit run) ran at ngspice's default tolerance, reltol = 1e-3. At ss_cold the point at 40 C sat 0.30 mV off the curve that a tight tolerance gives, and the box TC and the model's error were read from such a curve. Each step of a ``dc temp`` sweep is solved from the one before, often through gmin stepping, and the solver stops once every node moves by less than 0.1 % of its value between iterations. At VREF that band is about 0.9 mV wide, so a point can land anywhere within a fraction of a millivolt.
 
 Scratch copies of the tc deck of ``signoff sim signoff/nelda_ref.toml tc --corner ss_cold --out build/sim_tc_ss`` (and of tt and ff_hot) were run in ngspice with the options below. Each is compared with reltol = 1e-6, vntol = 1e-9 and abstol = 1e-15 by the largest move of any point of v(vref) from -40 to 85 C in 5 C steps.
-
-Buffer output noise
--------------------
-
-The buffer's own noise at VREF (nelda_amp, nelda_fbdiv and nelda_decap) was 119.5 uV rms from 10 Hz to 1 MHz at tt on the 0.9 V range, and 24.7 uV from 0.1 to 10 Hz. Half of the power came from the four 250 kohm divider units and most of the rest from the diode and cross-coupled loads (single w=1 l=2 units), mostly flicker. The figures below come from ``signoff sim`` of the noise bench (the buffer group of the block estimate, summed by device) and of stab_buf, on scratch edits of the two cells.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +228,14 @@ Block runs at the header's temperature
 
 A ``reset`` in ngspice restores the deck's own options and drops an ``option temp`` set in ``.control`` before it, so the model's buffer operating points (after the input is forced to VCORE, and after the change to the 0.6 V range) ran at the corner's ``.temp`` and not at the block temperature. At tt every buffer run was at 27 C, so the gain and offset at -40 and 85 C were those of 27 C. Every block run now sets its temperature again after each ``reset``, and the model and the noise estimate read the temperature of every analysis back from the log (``Doing analysis at TEMP = ...``) and stop when one differs from its target or when an analysis is missing.
 
+Buffer output noise
+-------------------
+
+The buffer's own noise at VREF (nelda_amp, nelda_fbdiv and nelda_decap) was 119.5 uV rms from 10 Hz to 1 MHz at tt on the 0.9 V range, and 24.7 uV from 0.1 to 10 Hz. Half of the power came from the four 250 kohm divider units and most of the rest from the diode and cross-coupled loads (single w=1 l=2 units), mostly flicker. The figures below come from ``signoff sim`` of the noise bench (the buffer group of the block estimate, summed by device) and of stab_buf, on scratch edits of the two cells.
+
+.. list-table::
+   :header-rows: 1
+
    * - version
      - buffer noise at tt (uV rms)
      - pm_lo (deg) at ff_hot
@@ -268,4 +272,3 @@ A ``reset`` in ngspice restores the deck's own options and drops an ``option tem
 A load unit of three w=1 l=2 devices in series behaves as one w=1 l=6 device, whose flicker noise current is far lower at the same current. A single w=1 l=2 device at the same VGS carries three units' current, so XMsink and XMup keep the short unit with a third of the device count, and the gate load on DP and DN stays below that of the first circuit. The lower output current (XMout 10 units in place of 11) narrows the noise bandwidth and pays for part of the divider current.
 
 The divider now carries 8.7 uA at tt, and the supply current at tt is 74.9 uA against 69.2 uA. Its lower resistance cuts the loop gain on the 0.9 V range from about 60 dB to 44 to 48 dB, which lowers VREF by about 3 mV at tt (898.8 mV). load_sag stays at 0.73 mV at ss_cold, because the closed-loop output resistance depends on the loop's transconductance and not on the resistance at the output. The tap switches were widened to w=2 so that their on-resistance adds little noise beside the 19 to 26 kohm of the tap. With the new buffer the noise is 49.0 to 56.3 uV rms at the three corners (12.0 to 13.1 uV from 0.1 to 10 Hz), and the whole circuit gives 35.3 uV from 0.1 to 10 Hz at tt.
-

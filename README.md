@@ -1,15 +1,15 @@
 # nelda-ref
 
-nelda-ref is a MOS-only current-mode voltage reference on SKY130 (sky130A, nfet_01v8 and pfet_01v8) for the 10-bit SAR ADC of a low-power receiver. A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a 0.45 V core voltage. A two-stage buffer gains it by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D, PTAT, CTAT and reference generator), moved from its 0.18 μm process to SKY130 and given a buffer, a range pin and an enable pin. The core (start-up, PTAT, CTAT and summing stage) is drawn by a gdstk script and simulated from its extracted layout. The buffer, divider and decoupling are still schematics. A Python model built from block runs follows the extracted output over temperature within 0.83 mV at every corner. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+nelda-ref is a MOS-only current-mode voltage reference on SKY130 (sky130A, nfet_01v8 and pfet_01v8) for the 10-bit SAR ADC of a low-power receiver. A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a 0.45 V core voltage. An RC low-pass of 3.0 Mohm into 22 pF (a pole near 2.4 kHz) carries it to VCORE, so that neither the core's noise nor the supply ripple on R3 reaches the buffer above a few kilohertz. A two-stage buffer gains VCORE by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling. The start-up kicks the PTAT core, then feeds a start current into the CTAT loop's compensation node until the loop nears its operating point, and bypasses the filter's resistor until the core has settled. The output then pauses at the PTAT share of its value for at most 3.5 us (ss_cold), where it waited 10 to 20 us before. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D, PTAT, CTAT and reference generator), moved from its 0.18 μm process to SKY130 and given a buffer, a range pin and an enable pin. The core (start-up, PTAT, CTAT, summing stage and filter) is drawn by a gdstk script and simulated from its extracted layout. The buffer, divider and decoupling are still schematics. A Python model built from block runs follows the extracted output over temperature (row model). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  VDD ─────┬──────────────┬───────────────────┬──────────────────────────┐
           │              │                   │                          │
  EN ──► nelda_startup ─► nelda_ptat ──VBP,VBPC──► nelda_ctat            │
-          │  (kick)      (M1..M4, R1)        │   (M5..M9, R2, Cc)       │
-          │              │   │ VBP,VBPC      │ VCP                      │
-          │              │   ▼               ▼                          │
-          │              │  nelda_sum (M10 PTAT, M11 CTAT, R3) ──► VCORE 0.45 V
+          │  (kicks,     (M1..M4, R1)        │   (M5..M9, R2, Cc)       │
+          │  NA start,   │   │ VBP,VBPC      │ VCP ▲ NA start           │
+          │  BYP)        │   ▼               ▼                          │
+          │     BYP ──►  │  nelda_sum (M10, M11, R3 ─VR3─ RF, CF) ──► VCORE 0.45 V
           │              └─ IBP (1.2 uA bias sink) ────────┐      │     │
           └──────────── nelda_core ────────────────────────┼──────┘     │
                                                            ▼            │
@@ -31,58 +31,94 @@ EN and RANGE are CMOS levels of VDD. Each block makes its own complement with on
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nelda_ref.toml` of CI at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C), in the CI run of commit acb6c17. In every deck that holds the core, nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance. nelda_amp, nelda_fbdiv and nelda_decap are simulated from their schematics (kit devices with junction areas and estimated wire loads), and rows kick and iptat come from block benches of the nelda_startup and nelda_ptat schematics. The source column says which. signoff's own table marks every row "met on the schematic", because each of these decks still holds at least one block that is not drawn. The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
+The figures below come from the whole `signoff run signoff/nelda_ref.toml` of `.ci/run` on a clean clone of commit 96685c0, at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). In every deck that holds the core, nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance. nelda_amp, nelda_fbdiv and nelda_decap are simulated from their schematics (kit devices with junction areas and estimated wire loads), and rows kick, iptat and core_headroom come from block benches of the core's four schematics. The source column says which. signoff's own table marks every row "met on the schematic", because each of these decks still holds at least one block that is not drawn. The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| vref_typ, output on the 0.9 V range | 882 to 918 mV | 902.1 mV | tt | extracted core | met |
-| vref_lo_typ, output on the 0.6 V range | 588 to 612 mV | 601.6 mV | tt | extracted core | met |
-| vref, 0.9 V range at every corner | 810 to 990 mV | 895.4 to 904.7 mV | ff_hot, ss_cold | extracted core | met |
-| vref_lo, 0.6 V range at every corner | 540 to 660 mV | 597.1 to 603.3 mV | ff_hot, ss_cold | extracted core | met |
-| tc, box method, -40 to 85 C | at most 200 ppm/C | 53.4 ppm/C | ss_cold | extracted core | met |
-| mismatch, output sigma at 27 C | at most 10 mV | 6.46 mV | tt, 30 samples | extracted core | met |
-| psrr_dc, DC PSRR at VREF | at least 40 dB | 46.9 dB | ss_cold | extracted core | met |
-| ripple, 50 mV 10 MHz supply square wave | at most 10 mV | 1.94 mV | ss_cold | extracted core | met |
-| dac, error at each DAC bit decision | at most 2 mV | 1.20 mV | ss_cold | extracted core | met |
-| ramp_1us, settling after a 1 us supply ramp | at most 50 us | 32.6 us | ss_cold, 1.62 V | extracted core | met |
-| ramp_10us, settling after a 10 us supply ramp | at most 50 us | 40.4 us | ss_cold, 1.62 V | extracted core | met |
-| idd, supply current | at most 100 uA | 69.2 uA | tt | extracted core | met |
-| pm_buf, buffer phase margin, worse range | at least 60 deg | 65.7 deg | ff_hot, 0.6 V range | extracted core | met |
-| pm_ctat, CTAT loop phase margin | at least 60 deg | 63.7 deg | ff_hot | extracted core | met |
-| startup_en, settling from the enable edge | at most 50 us | 32.0 us | ss_cold, 1.62 V | extracted core | met |
+| vref_typ, output on the 0.9 V range | 882 to 918 mV | 898.4 mV | tt | extracted core | met |
+| vref_lo_typ, output on the 0.6 V range | 588 to 612 mV | 600.0 mV | tt | extracted core | met |
+| vref, 0.9 V range at every corner | 810 to 990 mV | 892.7 to 900.4 mV | ff_hot, ss_cold | extracted core | met |
+| vref_lo, 0.6 V range at every corner | 540 to 660 mV | 596.1 to 601.5 mV | ff_hot, ss_cold | extracted core | met |
+| tc, box method, -40 to 85 C | at most 200 ppm/C | 46.9 ppm/C | ss_cold | extracted core | met |
+| mismatch, output sigma at 27 C | at most 10 mV | 6.06 mV | tt, 30 samples | extracted core | met |
+| psrr_dc, DC PSRR at VREF | at least 40 dB | 44.8 dB | ss_cold | extracted core | met |
+| ripple, 50 mV 10 MHz supply square wave | at most 10 mV | 0.20 mV | tt | extracted core | met |
+| dac, error at each DAC bit decision | at most 2 mV | 1.12 mV | ss_cold | extracted core | met |
+| ramp_1us, settling after a 1 us supply ramp | at most 50 us | 17.0 us | ss_cold, 1.62 V | extracted core | met |
+| ramp_10us, settling after a 10 us supply ramp | at most 50 us | 24.7 us | ss_cold, 1.62 V | extracted core | met |
+| idd, supply current | at most 100 uA | 75.1 uA | tt | extracted core | met |
+| pm_buf, buffer phase margin, worse range | at least 60 deg | 68.8 deg | ff_hot, 0.6 V range | extracted core | met |
+| pm_ctat, CTAT loop phase margin | at least 60 deg | 61.5 deg | ff_hot | extracted core | met |
+| startup_en, settling from the enable edge | at most 50 us | 16.9 us | ss_cold, 1.62 V | extracted core | met |
 | startup_slow, settling after a 1 ms supply ramp | at most 50 us | 0 us | every corner | extracted core | met |
-| model, model against the 0.9 V output, -40 to 85 C | at most 3 mV | 0.83 mV | ss_cold | model from schematic block runs, against the extracted core | met (0.42 mV at tt, 0.76 mV at ff_hot) |
-| tc_typ (stretch) | at most 90 ppm/C | 16.3 ppm/C | tt | extracted core | met |
-| psrr_100k (stretch) | at least 25 dB | 31.0 dB | ss_cold | extracted core | met (35.1 dB at tt, 38.4 dB at ff_hot) |
+| model, model against the 0.9 V output, -40 to 85 C | at most 3 mV | 0.76 mV | ff_hot | model from schematic block runs, against the extracted core | met (0.41 mV at tt, 0.55 mV at ss_cold) |
+| tc_typ (stretch) | at most 90 ppm/C | 20.3 ppm/C | tt | extracted core | met |
+| psrr_100k (stretch) | at least 25 dB | 45.9 dB | ss_cold | extracted core | met (50.5 dB at tt, 54.9 dB at ff_hot) |
 
 The project's own rows, from the design review and the block runs:
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| startup_fast_cold, start-up at ff, -40 C, 1.98 V | at most 50 us | 20.6 us | ff_hot at -40 C | extracted core |
-| kick, kick current 40 us after the enable edge | at most 1 % of the core current | 5.1e-8 % | ff_hot | schematics of nelda_startup and nelda_ptat |
-| iptat, PTAT current of the block run | 1.2 to 4.8 uA | 1.65 to 3.08 uA | ss_cold, ff_hot | schematics of nelda_startup and nelda_ptat |
-| tail_headroom, amplifier tail VSD above VDSAT, INP at 0.48 V | at least 50 mV | 75.8 mV | ss_cold | extracted core |
-| load_sag, output sag under a 1.4 uA load step | at most 1 mV | 0.77 mV | ss_cold | extracted core |
+| psrr_worst, least rejection from 1 Hz to 100 MHz, 0.9 V range | at least 38 dB | 44.8 dB | ss_cold, at DC | extracted core |
+| psrr_worst_lo, the same on the 0.6 V range | at least 38 dB | 49.5 dB | ss_cold, at DC | extracted core |
+| ripple_500k, 50 mV 500 kHz supply square wave | at most 1 mV | 0.24 mV | ss_cold | extracted core |
+| noise_hf, output noise from 10 Hz to 1 MHz | at most 100 uV rms | 80.8 uV rms | ff_hot | .noise estimate, extracted core |
+| noise_lf, output noise from 0.1 to 10 Hz | at most 45 uV rms | 35.8 uV rms | tt | .noise estimate, extracted core |
+| quick_startup_en, settling from the enable edge | at most 25 us | 16.9 us | ss_cold, 1.62 V | extracted core |
+| quick_ramp_1us, settling after a 1 us supply ramp | at most 25 us | 17.0 us | ss_cold, 1.62 V | extracted core |
+| quick_ramp_10us, settling after a 10 us supply ramp | at most 25 us | 24.7 us | ss_cold, 1.62 V | extracted core |
+| quick_reenable, settling after EN rises from 50 us low | at most 25 us | 16.8 us | ss_cold, 1.62 V | extracted core |
+| core_headroom, least VSD over VDSAT of the core's mirror units | at least 50 mV | 79.3 mV | ss_cold (M9) | schematics of the core's blocks |
+| pm_buf_mismatch, buffer phase margin in every sample | at least 60 deg | 67.7 deg | ff_hot, 60 samples | extracted core |
+| startup_fast_cold, start-up at ff, -40 C, 1.98 V | at most 50 us | 10.6 us | ff_hot at -40 C | extracted core |
+| kick, kick current 40 us after the enable edge | at most 1 % of the core current | 5.0e-8 % | ff_hot | schematics of the core's blocks |
+| iptat, PTAT current of the block run | 1.2 to 4.8 uA | 1.65 to 3.08 uA | ss_cold, ff_hot | schematics of the core's blocks |
+| tail_headroom, amplifier tail VSD above VDSAT, INP at 0.48 V | at least 50 mV | 76.3 mV | ss_cold | extracted core |
+| load_sag, output sag under a 1.4 uA load step | at most 1 mV | 0.65 mV | ss_cold | extracted core |
 | decap_low, decoupling at 0.6 V | at least 450 pF | 884 pF | ff_hot | schematic of nelda_decap |
-| mismatch_extremes, output sigma | at most 10 mV | 6.96 mV | ss_cold, 30 samples | extracted core |
-| mismatch_window, every sample's VREF | 810 to 990 mV | 884.0 to 916.8 mV | ff_hot, ss_cold | extracted core |
-| mismatch_start, every sample's V(R1) | 42 to 108 mV | 51.9 to 82.0 mV | ss_cold, ff_hot | extracted core |
+| mismatch_extremes, output sigma | at most 10 mV | 6.71 mV | ss_cold, 30 samples | extracted core |
+| mismatch_window, every sample's VREF | 810 to 990 mV | 878.4 to 914.4 mV | ff_hot, ss_cold | extracted core |
+| mismatch_start, every sample's V(R1) | 42 to 108 mV | 52.0 to 82.0 mV | ss_cold, ff_hot | extracted core |
 | idd_off, supply current with EN low | at most 1000 nA | 53.5 nA | ff_hot | extracted core |
-| zero_state_release, start-up out of the zero-current state | at most 50 us | 1.29 us | ss_cold, 30 samples | extracted core |
-| model_ptat_slope, PTAT slope of the model's block run against the whole circuit | at most 1 % | 0.0078 % | ff_hot | schematic block run against the extracted core |
-| noise_estimate, block estimate over the whole circuit's noise, 10 Hz to 1 MHz | 0.8 to 1.25 | 0.991 to 0.992 | ff_hot, ss_cold | .noise of schematic blocks against the extracted core |
-| range_down, settling after RANGE falls | at most 50 us | 4.53 us | ss_cold | extracted core |
-| range_up, settling after RANGE rises | at most 50 us | 4.86 us | ss_cold | extracted core |
-| reenable, settling after EN rises from 50 us low | at most 50 us | 31.8 us | ss_cold | extracted core |
+| zero_state_release, start-up out of the zero-current state | at most 50 us | 1.28 us | ss_cold, 30 samples | extracted core |
+| model_ptat_slope, PTAT slope of the model's block run against the whole circuit | at most 1 % | 0.0049 % | ss_cold | schematic block run against the extracted core |
+| noise_estimate, block estimate over the whole circuit's noise, 10 Hz to 1 MHz | 0.8 to 1.25 | 0.994 to 1.000 | ss_cold, ff_hot | .noise of schematic blocks against the extracted core |
+| range_down, settling after RANGE falls | at most 50 us | 4.16 us | ss_cold | extracted core |
+| range_up, settling after RANGE rises | at most 50 us | 5.30 us | ss_cold | extracted core |
+| reenable, settling after EN rises from 50 us low | at most 50 us | 16.8 us | ss_cold | extracted core |
 
-signoff/nelda_core.toml holds the drawn core to its own row vcore, the core voltage with the amplifier as its load: 447.5 to 452.5 mV against 405 to 495 mV, on the extraction at every corner.
+quick_ramp_10us holds with 0.26 us to spare at ss_cold and 1.62 V. The core has settled about 2 us before that, and the rest is the buffer slewing the 1 nF decoupling at about 64 mV/us.
 
-The planted faults are caught: ctat_no_compensation (the 55 pF at NA left out of the schematic and the drawn core) gives a negative phase margin in stab_ctat at every corner, kick_never_releases (the kick's gate tied to ENB in place of Q2, in the schematic and the drawn core) lifts the transistors' output while the model's block runs, which hold no start-up, stay where they were, so row model fails at every corner with err_mv 127.2 to 201.2 mV, and layout_open_mirror_contact (the only via of mirror unit XM3's drain left out) fails LVS. The crossings of the supply, temperature and passive corners that sign-off does not simulate are run by `make crossings` and recorded in doc/crossings.rst. Every row is met there, with the least margin in tail_headroom (54.7 mV at ss, low passives, -40 C and 1.62 V).
+signoff/nelda_core.toml holds the drawn core to its own row vcore, the core voltage with the amplifier as its load, 447.5 to 452.1 mV against 405 to 495 mV on the extraction at every corner, and to row core_area, 43,861 um² against at most 45,349 um².
 
-The output noise at tt is 40.9 uV rms from 0.1 to 10 Hz and 304 uV rms from 10 Hz to 1 MHz (.noise of the whole circuit on the extracted core, an estimate because ngspice's devices are silent in transient). The datasheet gives the densities, the block estimate and the other corners.
+The planted faults are caught in the same CI run. ctat_no_compensation (the 55 pF at NA left out of the schematic and the drawn core) gives a phase margin of -77.8 to -77.4 deg in stab_ctat. kick_never_releases (the kick's gate tied to ENB in place of Q2, in the schematic and the drawn core) lifts the transistors' output while the model's block runs, which hold no start-up, stay where they were, so row model fails at every corner with err_mv 128.3 to 203.2 mV. layout_open_mirror_contact (the only via of mirror unit XM3's drain left out) fails LVS. The crossings of the supply, temperature and passive corners that sign-off does not simulate are run by `make crossings` and recorded in doc/crossings.rst.
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME, both configurations) took 18 min 16 s of wall time on 8 cores. `signoff/pending` was empty then, and both configurations ended SIGNOFF PASS. It now holds the antenna check (see Layout).
+The output noise at tt is 35.8 uV rms from 0.1 to 10 Hz and 77.9 uV rms from 10 Hz to 1 MHz (.noise of the whole circuit on the extracted core, an estimate because ngspice's devices are silent in transient). The noise bench prints each block's share. At tt the core and its filter give 56 uV rms (the filter's own kT/C 27 uV of it) and the buffer 54 uV rms. The filter is the bottom row of the drawn core, 143 x 61 um (8,700 um²): RF takes 60 x 54 um with its end dummies, and the eight gates of CF with the 50 x 50 um MIM stacked over them take the other 81 um of the row.
+
+`signoff/pending` holds one row, antenna. Its reason starts with 'tool:' because signoff checks no antennas, and `make antenna`, which CI runs, stands in for it. Both configurations end SIGNOFF PASS.
+
+## CI time
+
+The whole `.ci/run` on a clean clone with an empty HOME took 10 min 21 s of wall time on 8 cores (commit 96685c0), of which `signoff run signoff/nelda_ref.toml` took about 9 min. The table gives each bench of that run, with its runs over the three corners, supply ends and samples, and its simulation time summed over the runs and divided by the 8 cores. The runs overlap, so the column adds up to 8.7 min against the 9 min of wall time. The two planted faults of nelda_ref took 31 s more, and the whole of signoff/nelda_core.toml 30 s.
+
+| bench | runs | minutes on 8 cores |
+|---|---|---|
+| mismatch | 90 (30 samples at each corner) | 2.31 |
+| modes | 9 (each corner at its own supply and at both supply ends) | 1.10 |
+| dac | 3 | 0.97 |
+| false_state | 90 (30 samples at each corner) | 0.87 |
+| ramp | 6 (both supply ends) | 0.67 |
+| stab_buf | 63 (three corners, and 30 samples at ss_cold and ff_hot) | 0.57 |
+| startup | 7 (both supply ends, and ff_hot at -40 C) | 0.54 |
+| ripple | 3 | 0.41 |
+| load | 3 | 0.28 |
+| ripple_500k | 3 | 0.27 |
+| model | 3 | 0.21 |
+| main | 3 | 0.16 |
+| tc | 3 | 0.10 |
+| iq_off, iq, noise, kick, psrr, ptat, stab_ctat, headroom, core_headroom, decap | 25 | 0.21 |
+
+The longest single run is one dac run of 2.7 min, which sets the least time of the whole run. A stab_buf sample takes 4 to 5 s and a ripple_500k run 45 s.
 
 ## Layout
 
