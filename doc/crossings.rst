@@ -45,7 +45,7 @@ Each row of a block is judged on the shortest bench that prints its figure.
      - rows
    * - nelda_startup
      - kick, startup
-     - kick, startup_en, startup_slow
+     - kick, startup_en, startup_slow, quick_startup_en
    * - nelda_ptat
      - ptat
      - iptat
@@ -60,17 +60,17 @@ Each row of a block is judged on the shortest bench that prints its figure.
      - vref, vref_lo
    * - nelda_ref
      - ramp
-     - ramp_1us, ramp_10us
+     - ramp_1us, ramp_10us, quick_ramp_1us, quick_ramp_10us
    * - nelda_core
-     - psrr
-     - psrr_dc, psrr_100k (stretch)
+     - psrr, core_headroom
+     - psrr_dc, psrr_worst, psrr_worst_lo, psrr_100k (stretch), core_headroom
    * - nelda_decap
      - decap
      - decap_low
 
-Rows held to the typical corner and the mismatch rows are left out. The row startup_fast_cold judges the same figure against the same limit as startup_en and is not repeated. The row tail_headroom is judged at every crossing, although sign-off holds it to ss_cold.
+Rows held to the typical corner and the mismatch rows are left out. The row startup_fast_cold judges the same figure against the same limit as startup_en and is not repeated. The rows tail_headroom and core_headroom are judged at every crossing, although sign-off holds them to ss_cold. The benches modes, ripple_500k, noise and model are not run at the crossings.
 
-The figures come from the schematics of nelda_amp, nelda_fbdiv and nelda_decap and from the layout of nelda_core, which signoff extracts with Magic from build/gds/nelda_core.gds. The benches kick and ptat instantiate nelda_startup and nelda_ptat directly and so simulate their schematics. The GDS file was the one already in build/gds, written by layout/nelda_core.py, and ``make build`` was not run again for these figures.
+The figures come from the schematics of nelda_amp, nelda_fbdiv and nelda_decap and from the layout of nelda_core, which signoff extracts with Magic from build/gds/nelda_core.gds. The benches kick, ptat and core_headroom instantiate the core's four blocks directly and so simulate their schematics. The GDS file was the one already in build/gds, written by layout/nelda_core.py, and ``make build`` was not run again for these figures.
 
 The deck of bench decap has no supply, so it takes no supply sweep and its figure is the same at both supply ends.
 
@@ -81,14 +81,12 @@ Running
 
 ::
 
-    signoff sim crossings/nelda_crossings.toml startup kick ptat stab_buf headroom stab_ctat main psrr ramp --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 --at vdd=1.62,1.98 -j 3 --out build/crossings/blocks
+    signoff sim crossings/nelda_crossings.toml startup kick ptat stab_buf headroom core_headroom stab_ctat main psrr ramp --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 --at vdd=1.62,1.98 -j 3 --out build/crossings/blocks
     signoff sim crossings/nelda_crossings.toml decap --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high --at temp=-40,85 -j 3 --out build/crossings/decap
 
-``time make crossings`` took 8 min 24 s of wall time and 24 min 34 s of CPU, with at most three ngspice runs at once. The first command took 502 s and the decap command 2 s.
+``make crossings`` then runs stab_buf under 30 mismatch samples at one crossing (below).
 
-The runs were made at commit b902165, with one uncommitted change under cells/, a comment in cells/nelda_startup.spice. A run at commit bd2ba91, which ran decap once for each corner, gave the same figures. An earlier run, before the start-up's sense pull-up got its cascode (XMC2), gave the same verdicts, and its figures differ from these by at most 0.2 us in startup_en and 0.03 dB in psrr_100k.
-
-The bench ramp was added to the first command after these runs and has not yet been run at every crossing. A run of it alone at ss_rc_low and -40 C settled within 24.8 and 22.7 us after the 1 us ramp and 32.6 and 29.9 us after the 10 us ramp, at 1.62 and 1.98 V. The benches added with the model (model, noise and modes) have not been run at the crossings. The cells and the layout are unchanged since these runs, and of the benches run here only psrr has changed, by two lines that write its sweeps to a file.
+The figures below come from ``build/venv/bin/python -m nelda.crossings --jobs 6`` and ``build/venv/bin/python -m nelda.crossings --bench stab_buf --jobs 6``, the two commands of ``make crossings`` with six ngspice runs at once, at commit 4245a7a with nothing changed under cells, layout and benches. The first took 728 s of wall time (727 s for the first signoff command, 1 s for decap), the second 31 s.
 
 Mismatch at one crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -112,325 +110,462 @@ Every row met its limit at every crossing, the stretch row psrr_100k included, a
      - worst at a crossing
      - where
      - at the sign-off point of the same MOS corner
-   * - tail_headroom
-     - at least 50 mV
-     - 54.7 mV
-     - ss_rc_low, -40 C, 1.62 V
-     - 75.8 mV (ss_cold)
    * - pm_ctat
      - at least 60 deg
-     - 63.7 deg
-     - ss_rc_low and ff_hot, 85 C, 1.62 V
-     - 63.7 deg (ff_hot)
+     - 61.7 deg
+     - ff_hot, 85 C, 1.62 V
+     - 61.5 deg (ff_hot)
+   * - quick_ramp_10us
+     - at most 25 us
+     - 23.6 us
+     - ff_rc_high, -40 C, 1.62 V
+     - 24.8 us (ss_cold, 1.62 V)
+   * - vref and vref_lo
+     - 810 to 990 mV, 540 to 660 mV
+     - 915.8 and 611.6 mV
+     - ss_rc_low, -40 C, 1.98 V
+     - 900.5 and 601.5 mV (ss_cold)
+   * - psrr_dc and psrr_worst
+     - at least 40 and 38 dB
+     - 43.7 dB
+     - ss_rc_low, -40 C, 1.62 V
+     - 44.8 dB (ss_cold)
+   * - tail_headroom
+     - at least 50 mV
+     - 55.2 mV
+     - ss_rc_low, -40 C, 1.62 V
+     - 76.3 mV (ss_cold)
+   * - core_headroom
+     - at least 50 mV
+     - 65.4 mV
+     - ss_rc_low, -40 C, 1.62 V
+     - 79.3 mV (ss_cold)
    * - pm_buf
      - at least 60 deg
-     - 65.0 deg
+     - 67.8 deg
      - ss_rc_low, 85 C, 1.98 V
-     - 65.7 deg (ff_hot)
-   * - vref
-     - 810 to 990 mV
-     - 876.4 and 919.8 mV
-     - ff_rc_high, 85 C, 1.62 V and ss_rc_low, -40 C, 1.98 V
-     - 895.4 mV (ff_hot), 904.7 mV (ss_cold)
-   * - psrr_dc
-     - at least 40 dB
-     - 46.4 dB
-     - ff_rc_high, -40 C, 1.62 V
-     - 46.9 dB (ss_cold)
-   * - startup_en
-     - at most 50 us
-     - 29.8 us
-     - ff_rc_high, -40 C, 1.62 V
-     - 32.0 us (ss_cold)
+     - 68.8 deg (ff_hot)
+   * - pm_buf, 30 mismatch samples
+     - at least 60 deg
+     - 67.1 deg (sample 10)
+     - ss_rc_low, -40 C, 1.62 V
+     - 67.7 deg (ff_hot, sample 10)
 
-The sign-off point figures in the last column come from the same first command, which also simulates those two points. The buffer's margin is lowest on the 0.6 V range at every crossing.
+The sign-off point figures in the last column come from the CI run of the same circuits (quick_ramp_10us from commit fb7a74a, the others from 96685c0, which differ only in the bypass switch's width). The sign-off points themselves are left out of the tables below. The buffer's margin is lowest on the 0.6 V range at every crossing.
 
-Tail headroom with low resistors
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Tail and mirror headroom with low resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Low resistors raise the core's currents, and with them the bias current IBP into the amplifier. At ss_rc_low, -40 C and 1.62 V the ptat bench gives IBP = 1.07 uA against 0.80 uA at ss_cold. The tail then needs a VDSAT of 73.9 mV and keeps a VSD of 128.7 mV, where ss_cold gives 66.6 mV and 142.5 mV (bench headroom, first command above). The passive crossing is therefore the worst case of this row, 4.7 mV above its limit, and sign-off does not simulate it.
+Low resistors raise the core's currents, and with them the bias current IBP into the amplifier. At ss_rc_low, -40 C and 1.62 V the ptat bench gives IBP = 1.07 uA against 0.80 uA at ss_cold. The tail then needs a VDSAT of 73.9 mV and keeps a VSD of 129.1 mV, where ss_cold gives 66.6 mV and 143.0 mV (bench headroom). The core's mirror units lose headroom there too, because the drop across RB (res_high_po) falls with the resistors while the mirror's VDSAT grows with the current: the CTAT unit M9 keeps 65.4 mV over VDSAT against 79.3 mV at ss_cold (bench core_headroom). The passive crossing is the worst case of both rows, and sign-off does not simulate it.
 
 Figures
 -------
 
-The tables below were typed out by nelda/crossings.py into build/crossings/figures.rst and pasted here. A figure of none would mean that the run gave no value, with the verdict failed.
+The tables below were typed out by nelda/crossings.py into build/crossings/figures.rst and build/crossings/samples_stab_buf_ss_rc_low.rst and pasted here. A figure of none would mean that the run gave no value, with the verdict failed.
 
 ss, res and cap high, -40 C, 1.98 V (ss_cold)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           906.2 mV     810 to 990 mV             met
-main       vref_lo        604.3 mV     540 to 660 mV             met
-psrr       psrr_dc        47.49 dB     at least 40 dB            met
-stab_buf   pm_buf         68.15 deg    at least 60 deg           met
-stab_ctat  pm_ctat        67.46 deg    at least 60 deg           met
-startup    startup_en     29.61 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      33.73 dB     at least 25 dB (stretch)  met
-kick       kick           8.062e-15 %  at most 1 %               met
-ptat       iptat          1.656 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  429.3 mV     at least 50 mV            met
-decap      decap_low      895.7 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              902.1 mV     810 to 990 mV             met
+main           vref_lo           602.5 mV     540 to 660 mV             met
+psrr           psrr_dc           46.64 dB     at least 40 dB            met
+ramp           ramp_1us          14.62 us     at most 50 us             met
+ramp           ramp_10us         21.82 us     at most 50 us             met
+stab_buf       pm_buf            70.48 deg    at least 60 deg           met
+stab_ctat      pm_ctat           66.11 deg    at least 60 deg           met
+startup        startup_en        14.6 us      at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         49.61 dB     at least 25 dB (stretch)  met
+kick           kick              8.146e-15 %  at most 1 %               met
+ptat           iptat             1.656 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     429.7 mV     at least 50 mV            met
+psrr           psrr_worst        46.64 dB     at least 38 dB            met
+psrr           psrr_worst_lo     50.92 dB     at least 38 dB            met
+startup        quick_startup_en  14.6 us      at most 25 us             met
+ramp           quick_ramp_1us    14.62 us     at most 25 us             met
+ramp           quick_ramp_10us   21.82 us     at most 25 us             met
+core_headroom  core_headroom     94.45 mV     at least 50 mV            met
+decap          decap_low         895.7 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ss, res and cap high, 85 C, 1.62 V (ss_cold)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           898.6 mV     810 to 990 mV             met
-main       vref_lo        599.3 mV     540 to 660 mV             met
-psrr       psrr_dc        48.88 dB     at least 40 dB            met
-stab_buf   pm_buf         68.01 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.57 deg    at least 60 deg           met
-startup    startup_en     21.47 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      32.59 dB     at least 25 dB (stretch)  met
-kick       kick           2.276e-08 %  at most 1 %               met
-ptat       iptat          2.246 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  301.2 mV     at least 50 mV            met
-decap      decap_low      916.8 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              895.2 mV     810 to 990 mV             met
+main           vref_lo           597.8 mV     540 to 660 mV             met
+psrr           psrr_dc           48.24 dB     at least 40 dB            met
+ramp           ramp_1us          15.72 us     at most 50 us             met
+ramp           ramp_10us         23.17 us     at most 50 us             met
+stab_buf       pm_buf            69.77 deg    at least 60 deg           met
+stab_ctat      pm_ctat           63.71 deg    at least 60 deg           met
+startup        startup_en        16.34 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         50.18 dB     at least 25 dB (stretch)  met
+kick           kick              2.294e-08 %  at most 1 %               met
+ptat           iptat             2.246 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     301.2 mV     at least 50 mV            met
+psrr           psrr_worst        48.24 dB     at least 38 dB            met
+psrr           psrr_worst_lo     52.59 dB     at least 38 dB            met
+startup        quick_startup_en  16.34 us     at most 25 us             met
+ramp           quick_ramp_1us    15.72 us     at most 25 us             met
+ramp           quick_ramp_10us   23.17 us     at most 25 us             met
+core_headroom  core_headroom     170.6 mV     at least 50 mV            met
+decap          decap_low         916.8 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ss, res and cap high, 85 C, 1.98 V (ss_cold)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           899.9 mV     810 to 990 mV             met
-main       vref_lo        600.1 mV     540 to 660 mV             met
-psrr       psrr_dc        49.6 dB      at least 40 dB            met
-stab_buf   pm_buf         67.68 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.56 deg    at least 60 deg           met
-startup    startup_en     19.7 us      at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      34.06 dB     at least 25 dB (stretch)  met
-kick       kick           2.347e-08 %  at most 1 %               met
-ptat       iptat          2.25 uA      1.2 to 4.8 uA             met
-headroom   tail_headroom  656.2 mV     at least 50 mV            met
-decap      decap_low      916.8 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              896.6 mV     810 to 990 mV             met
+main           vref_lo           598.7 mV     540 to 660 mV             met
+psrr           psrr_dc           49.27 dB     at least 40 dB            met
+ramp           ramp_1us          14.71 us     at most 50 us             met
+ramp           ramp_10us         21.53 us     at most 50 us             met
+stab_buf       pm_buf            69.38 deg    at least 60 deg           met
+stab_ctat      pm_ctat           63.65 deg    at least 60 deg           met
+startup        startup_en        15.18 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         52.2 dB      at least 25 dB (stretch)  met
+kick           kick              2.346e-08 %  at most 1 %               met
+ptat           iptat             2.25 uA      1.2 to 4.8 uA             met
+headroom       tail_headroom     656.1 mV     at least 50 mV            met
+psrr           psrr_worst        49.27 dB     at least 38 dB            met
+psrr           psrr_worst_lo     53.38 dB     at least 38 dB            met
+startup        quick_startup_en  15.18 us     at most 25 us             met
+ramp           quick_ramp_1us    14.71 us     at most 25 us             met
+ramp           quick_ramp_10us   21.53 us     at most 25 us             met
+core_headroom  core_headroom     185.1 mV     at least 50 mV            met
+decap          decap_low         916.8 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ff, res and cap low, -40 C, 1.62 V (ff_hot)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           892.2 mV     810 to 990 mV             met
-main       vref_lo        595 mV       540 to 660 mV             met
-psrr       psrr_dc        46.81 dB     at least 40 dB            met
-stab_buf   pm_buf         66.48 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.74 deg    at least 60 deg           met
-startup    startup_en     22.46 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      33.32 dB     at least 25 dB (stretch)  met
-kick       kick           1.546e-14 %  at most 1 %               met
-ptat       iptat          2.272 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  83.98 mV     at least 50 mV            met
-decap      decap_low      874.8 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              888.5 mV     810 to 990 mV             met
+main           vref_lo           593.4 mV     540 to 660 mV             met
+psrr           psrr_dc           45.19 dB     at least 40 dB            met
+ramp           ramp_1us          12.38 us     at most 50 us             met
+ramp           ramp_10us         20.19 us     at most 50 us             met
+stab_buf       pm_buf            69.99 deg    at least 60 deg           met
+stab_ctat      pm_ctat           64.5 deg     at least 60 deg           met
+startup        startup_en        12.25 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         46.8 dB      at least 25 dB (stretch)  met
+kick           kick              1.545e-14 %  at most 1 %               met
+ptat           iptat             2.272 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     84.34 mV     at least 50 mV            met
+psrr           psrr_worst        45.19 dB     at least 38 dB            met
+psrr           psrr_worst_lo     49.74 dB     at least 38 dB            met
+startup        quick_startup_en  12.25 us     at most 25 us             met
+ramp           quick_ramp_1us    12.38 us     at most 25 us             met
+ramp           quick_ramp_10us   20.19 us     at most 25 us             met
+core_headroom  core_headroom     92.66 mV     at least 50 mV            met
+decap          decap_low         874.8 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ff, res and cap low, -40 C, 1.98 V (ff_hot)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           893.7 mV     810 to 990 mV             met
-main       vref_lo        596 mV       540 to 660 mV             met
-psrr       psrr_dc        47.77 dB     at least 40 dB            met
-stab_buf   pm_buf         65.72 deg    at least 60 deg           met
-stab_ctat  pm_ctat        66.05 deg    at least 60 deg           met
-startup    startup_en     20.63 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      36.63 dB     at least 25 dB (stretch)  met
-kick       kick           1.561e-14 %  at most 1 %               met
-ptat       iptat          2.279 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  437.4 mV     at least 50 mV            met
-decap      decap_low      874.8 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              890.1 mV     810 to 990 mV             met
+main           vref_lo           594.4 mV     540 to 660 mV             met
+psrr           psrr_dc           47.06 dB     at least 40 dB            met
+ramp           ramp_1us          10.73 us     at most 50 us             met
+ramp           ramp_10us         17.88 us     at most 50 us             met
+stab_buf       pm_buf            69.24 deg    at least 60 deg           met
+stab_ctat      pm_ctat           64.59 deg    at least 60 deg           met
+startup        startup_en        10.57 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         50.29 dB     at least 25 dB (stretch)  met
+kick           kick              1.563e-14 %  at most 1 %               met
+ptat           iptat             2.278 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     437.7 mV     at least 50 mV            met
+psrr           psrr_worst        47.06 dB     at least 38 dB            met
+psrr           psrr_worst_lo     51.27 dB     at least 38 dB            met
+startup        quick_startup_en  10.57 us     at most 25 us             met
+ramp           quick_ramp_1us    10.73 us     at most 25 us             met
+ramp           quick_ramp_10us   17.88 us     at most 25 us             met
+core_headroom  core_headroom     109.3 mV     at least 50 mV            met
+decap          decap_low         874.8 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ff, res and cap low, 85 C, 1.62 V (ff_hot)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           894.1 mV     810 to 990 mV             met
-main       vref_lo        596.2 mV     540 to 660 mV             met
-psrr       psrr_dc        56.54 dB     at least 40 dB            met
-stab_buf   pm_buf         66.05 deg    at least 60 deg           met
-stab_ctat  pm_ctat        63.69 deg    at least 60 deg           met
-startup    startup_en     15.35 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      36.32 dB     at least 25 dB (stretch)  met
-kick       kick           4.975e-08 %  at most 1 %               met
-ptat       iptat          3.072 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  305.9 mV     at least 50 mV            met
-decap      decap_low      884.3 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              891.2 mV     810 to 990 mV             met
+main           vref_lo           595.1 mV     540 to 660 mV             met
+psrr           psrr_dc           63.01 dB     at least 40 dB            met
+ramp           ramp_1us          12.21 us     at most 50 us             met
+ramp           ramp_10us         19.53 us     at most 50 us             met
+stab_buf       pm_buf            69.17 deg    at least 60 deg           met
+stab_ctat      pm_ctat           61.7 deg     at least 60 deg           met
+startup        startup_en        12.39 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         52.04 dB     at least 25 dB (stretch)  met
+kick           kick              4.996e-08 %  at most 1 %               met
+ptat           iptat             3.072 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     305.6 mV     at least 50 mV            met
+psrr           psrr_worst        51.26 dB     at least 38 dB            met
+psrr           psrr_worst_lo     54.64 dB     at least 38 dB            met
+startup        quick_startup_en  12.39 us     at most 25 us             met
+ramp           quick_ramp_1us    12.21 us     at most 25 us             met
+ramp           quick_ramp_10us   19.53 us     at most 25 us             met
+core_headroom  core_headroom     179.2 mV     at least 50 mV            met
+decap          decap_low         884.3 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ss, res and cap low, -40 C, 1.62 V (ss_rc_low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           918.4 mV     810 to 990 mV             met
-main       vref_lo        612.5 mV     540 to 660 mV             met
-psrr       psrr_dc        46.39 dB     at least 40 dB            met
-stab_buf   pm_buf         65.99 deg    at least 60 deg           met
-stab_ctat  pm_ctat        64.58 deg    at least 60 deg           met
-startup    startup_en     24.19 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      31.47 dB     at least 25 dB (stretch)  met
-kick       kick           5.858e-15 %  at most 1 %               met
-ptat       iptat          2.22 uA      1.2 to 4.8 uA             met
-headroom   tail_headroom  54.73 mV     at least 50 mV            met
-decap      decap_low      847.3 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              914.2 mV     810 to 990 mV             met
+main           vref_lo           610.7 mV     540 to 660 mV             met
+psrr           psrr_dc           43.7 dB      at least 40 dB            met
+ramp           ramp_1us          13.39 us     at most 50 us             met
+ramp           ramp_10us         21.17 us     at most 50 us             met
+stab_buf       pm_buf            69.05 deg    at least 60 deg           met
+stab_ctat      pm_ctat           63.92 deg    at least 60 deg           met
+startup        startup_en        13.27 us     at most 50 us             met
+startup        startup_slow      1.731 us     at most 50 us             met
+psrr           psrr_100k         44.32 dB     at least 25 dB (stretch)  met
+kick           kick              5.866e-15 %  at most 1 %               met
+ptat           iptat             2.219 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     55.21 mV     at least 50 mV            met
+psrr           psrr_worst        43.7 dB      at least 38 dB            met
+psrr           psrr_worst_lo     47.59 dB     at least 38 dB            met
+startup        quick_startup_en  13.27 us     at most 25 us             met
+ramp           quick_ramp_1us    13.39 us     at most 25 us             met
+ramp           quick_ramp_10us   21.17 us     at most 25 us             met
+core_headroom  core_headroom     65.36 mV     at least 50 mV            met
+decap          decap_low         847.3 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ss, res and cap low, -40 C, 1.98 V (ss_rc_low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           919.8 mV     810 to 990 mV             met
-main       vref_lo        613.4 mV     540 to 660 mV             met
-psrr       psrr_dc        48.48 dB     at least 40 dB            met
-stab_buf   pm_buf         65.17 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.07 deg    at least 60 deg           met
-startup    startup_en     22.11 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      36.32 dB     at least 25 dB (stretch)  met
-kick       kick           5.989e-15 %  at most 1 %               met
-ptat       iptat          2.225 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  407.8 mV     at least 50 mV            met
-decap      decap_low      847.3 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              915.8 mV     810 to 990 mV             met
+main           vref_lo           611.6 mV     540 to 660 mV             met
+psrr           psrr_dc           47.47 dB     at least 40 dB            met
+ramp           ramp_1us          11.36 us     at most 50 us             met
+ramp           ramp_10us         18.56 us     at most 50 us             met
+stab_buf       pm_buf            68.27 deg    at least 60 deg           met
+stab_ctat      pm_ctat           64.1 deg     at least 60 deg           met
+startup        startup_en        11.26 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         49.7 dB      at least 25 dB (stretch)  met
+kick           kick              6.015e-15 %  at most 1 %               met
+ptat           iptat             2.225 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     408.2 mV     at least 50 mV            met
+psrr           psrr_worst        47.47 dB     at least 38 dB            met
+psrr           psrr_worst_lo     51.81 dB     at least 38 dB            met
+startup        quick_startup_en  11.26 us     at most 25 us             met
+ramp           quick_ramp_1us    11.36 us     at most 25 us             met
+ramp           quick_ramp_10us   18.56 us     at most 25 us             met
+core_headroom  core_headroom     80.99 mV     at least 50 mV            met
+decap          decap_low         847.3 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ss, res and cap low, 85 C, 1.62 V (ss_rc_low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           916.2 mV     810 to 990 mV             met
-main       vref_lo        611 mV       540 to 660 mV             met
-psrr       psrr_dc        47.53 dB     at least 40 dB            met
-stab_buf   pm_buf         65.39 deg    at least 60 deg           met
-stab_ctat  pm_ctat        63.68 deg    at least 60 deg           met
-startup    startup_en     16.81 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      33.23 dB     at least 25 dB (stretch)  met
-kick       kick           1.702e-08 %  at most 1 %               met
-ptat       iptat          3.004 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  273.5 mV     at least 50 mV            met
-decap      decap_low      868.4 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  =========  ========================  =======
+bench          row               figure     limit                     verdict
+=============  ================  =========  ========================  =======
+main           vref              912.6 mV   810 to 990 mV             met
+main           vref_lo           609.5 mV   540 to 660 mV             met
+psrr           psrr_dc           46.78 dB   at least 40 dB            met
+ramp           ramp_1us          12.53 us   at most 50 us             met
+ramp           ramp_10us         19.98 us   at most 50 us             met
+stab_buf       pm_buf            68.21 deg  at least 60 deg           met
+stab_ctat      pm_ctat           61.87 deg  at least 60 deg           met
+startup        startup_en        13.02 us   at most 50 us             met
+startup        startup_slow      0 us       at most 50 us             met
+psrr           psrr_100k         49.25 dB   at least 25 dB (stretch)  met
+kick           kick              1.7e-08 %  at most 1 %               met
+ptat           iptat             3.004 uA   1.2 to 4.8 uA             met
+headroom       tail_headroom     273.3 mV   at least 50 mV            met
+psrr           psrr_worst        46.78 dB   at least 38 dB            met
+psrr           psrr_worst_lo     51.09 dB   at least 38 dB            met
+startup        quick_startup_en  13.02 us   at most 25 us             met
+ramp           quick_ramp_1us    12.53 us   at most 25 us             met
+ramp           quick_ramp_10us   19.98 us   at most 25 us             met
+core_headroom  core_headroom     156.8 mV   at least 50 mV            met
+decap          decap_low         868.4 pF   at least 450 pF           met
+=============  ================  =========  ========================  =======
 
 ss, res and cap low, 85 C, 1.98 V (ss_rc_low)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           917.4 mV     810 to 990 mV             met
-main       vref_lo        611.8 mV     540 to 660 mV             met
-psrr       psrr_dc        50.2 dB      at least 40 dB            met
-stab_buf   pm_buf         65 deg       at least 60 deg           met
-stab_ctat  pm_ctat        63.69 deg    at least 60 deg           met
-startup    startup_en     15.21 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      36.85 dB     at least 25 dB (stretch)  met
-kick       kick           1.736e-08 %  at most 1 %               met
-ptat       iptat          3.009 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  628.2 mV     at least 50 mV            met
-decap      decap_low      868.4 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              913.9 mV     810 to 990 mV             met
+main           vref_lo           610.3 mV     540 to 660 mV             met
+psrr           psrr_dc           49.71 dB     at least 40 dB            met
+ramp           ramp_1us          11.52 us     at most 50 us             met
+ramp           ramp_10us         18.34 us     at most 50 us             met
+stab_buf       pm_buf            67.77 deg    at least 60 deg           met
+stab_ctat      pm_ctat           61.81 deg    at least 60 deg           met
+startup        startup_en        11.83 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         51.96 dB     at least 25 dB (stretch)  met
+kick           kick              1.753e-08 %  at most 1 %               met
+ptat           iptat             3.009 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     628 mV       at least 50 mV            met
+psrr           psrr_worst        49.71 dB     at least 38 dB            met
+psrr           psrr_worst_lo     53.9 dB      at least 38 dB            met
+startup        quick_startup_en  11.83 us     at most 25 us             met
+ramp           quick_ramp_1us    11.52 us     at most 25 us             met
+ramp           quick_ramp_10us   18.34 us     at most 25 us             met
+core_headroom  core_headroom     171.9 mV     at least 50 mV            met
+decap          decap_low         868.4 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ff, res and cap high, -40 C, 1.62 V (ff_rc_high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           878.4 mV     810 to 990 mV             met
-main       vref_lo        585.8 mV     540 to 660 mV             met
-psrr       psrr_dc        46.36 dB     at least 40 dB            met
-stab_buf   pm_buf         69.32 deg    at least 60 deg           met
-stab_ctat  pm_ctat        67.89 deg    at least 60 deg           met
-startup    startup_en     29.79 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      31.92 dB     at least 25 dB (stretch)  met
-kick       kick           2.068e-14 %  at most 1 %               met
-ptat       iptat          1.69 uA      1.2 to 4.8 uA             met
-headroom   tail_headroom  105.2 mV     at least 50 mV            met
-decap      decap_low      923.2 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              874.7 mV     810 to 990 mV             met
+main           vref_lo           584.2 mV     540 to 660 mV             met
+psrr           psrr_dc           45.1 dB      at least 40 dB            met
+ramp           ramp_1us          15.78 us     at most 50 us             met
+ramp           ramp_10us         23.58 us     at most 50 us             met
+stab_buf       pm_buf            72.07 deg    at least 60 deg           met
+stab_ctat      pm_ctat           66.36 deg    at least 60 deg           met
+startup        startup_en        15.73 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         47.49 dB     at least 25 dB (stretch)  met
+kick           kick              2.072e-14 %  at most 1 %               met
+ptat           iptat             1.69 uA      1.2 to 4.8 uA             met
+headroom       tail_headroom     105.7 mV     at least 50 mV            met
+psrr           psrr_worst        45.1 dB      at least 38 dB            met
+psrr           psrr_worst_lo     49.55 dB     at least 38 dB            met
+startup        quick_startup_en  15.73 us     at most 25 us             met
+ramp           quick_ramp_1us    15.78 us     at most 25 us             met
+ramp           quick_ramp_10us   23.58 us     at most 25 us             met
+core_headroom  core_headroom     105.5 mV     at least 50 mV            met
+decap          decap_low         923.2 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ff, res and cap high, -40 C, 1.98 V (ff_rc_high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           880.1 mV     810 to 990 mV             met
-main       vref_lo        586.9 mV     540 to 660 mV             met
-psrr       psrr_dc        46.76 dB     at least 40 dB            met
-stab_buf   pm_buf         68.7 deg     at least 60 deg           met
-stab_ctat  pm_ctat        68.11 deg    at least 60 deg           met
-startup    startup_en     27.6 us      at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      34.01 dB     at least 25 dB (stretch)  met
-kick       kick           2.091e-14 %  at most 1 %               met
-ptat       iptat          1.696 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  458.9 mV     at least 50 mV            met
-decap      decap_low      923.2 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              876.5 mV     810 to 990 mV             met
+main           vref_lo           585.3 mV     540 to 660 mV             met
+psrr           psrr_dc           46.17 dB     at least 40 dB            met
+ramp           ramp_1us          13.88 us     at most 50 us             met
+ramp           ramp_10us         20.98 us     at most 50 us             met
+stab_buf       pm_buf            71.37 deg    at least 60 deg           met
+stab_ctat      pm_ctat           66.41 deg    at least 60 deg           met
+startup        startup_en        13.76 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         50.18 dB     at least 25 dB (stretch)  met
+kick           kick              2.094e-14 %  at most 1 %               met
+ptat           iptat             1.696 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     459.3 mV     at least 50 mV            met
+psrr           psrr_worst        46.17 dB     at least 38 dB            met
+psrr           psrr_worst_lo     50.32 dB     at least 38 dB            met
+startup        quick_startup_en  13.76 us     at most 25 us             met
+ramp           quick_ramp_1us    13.88 us     at most 25 us             met
+ramp           quick_ramp_10us   20.98 us     at most 25 us             met
+core_headroom  core_headroom     121.7 mV     at least 50 mV            met
+decap          decap_low         923.2 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ff, res and cap high, 85 C, 1.62 V (ff_rc_high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           876.4 mV     810 to 990 mV             met
-main       vref_lo        584.5 mV     540 to 660 mV             met
-psrr       psrr_dc        50.15 dB     at least 40 dB            met
-stab_buf   pm_buf         68.65 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.51 deg    at least 60 deg           met
-startup    startup_en     19.66 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      34.51 dB     at least 25 dB (stretch)  met
-kick       kick           6.685e-08 %  at most 1 %               met
-ptat       iptat          2.297 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  333.7 mV     at least 50 mV            met
-decap      decap_low      932.6 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              873.8 mV     810 to 990 mV             met
+main           vref_lo           583.4 mV     540 to 660 mV             met
+psrr           psrr_dc           53.07 dB     at least 40 dB            met
+ramp           ramp_1us          15.49 us     at most 50 us             met
+ramp           ramp_10us         22.79 us     at most 50 us             met
+stab_buf       pm_buf            70.7 deg     at least 60 deg           met
+stab_ctat      pm_ctat           63.39 deg    at least 60 deg           met
+startup        startup_en        15.76 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         53.29 dB     at least 25 dB (stretch)  met
+kick           kick              6.664e-08 %  at most 1 %               met
+ptat           iptat             2.297 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     333.6 mV     at least 50 mV            met
+psrr           psrr_worst        52.49 dB     at least 38 dB            met
+psrr           psrr_worst_lo     55.65 dB     at least 38 dB            met
+startup        quick_startup_en  15.76 us     at most 25 us             met
+ramp           quick_ramp_1us    15.49 us     at most 25 us             met
+ramp           quick_ramp_10us   22.79 us     at most 25 us             met
+core_headroom  core_headroom     193 mV       at least 50 mV            met
+decap          decap_low         932.6 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
 
 ff, res and cap high, 85 C, 1.98 V (ff_rc_high)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =============  ===========  ========================  =======
-bench      row            figure       limit                     verdict
-=========  =============  ===========  ========================  =======
-main       vref           877.9 mV     810 to 990 mV             met
-main       vref_lo        585.4 mV     540 to 660 mV             met
-psrr       psrr_dc        49.76 dB     at least 40 dB            met
-stab_buf   pm_buf         68.34 deg    at least 60 deg           met
-stab_ctat  pm_ctat        65.48 deg    at least 60 deg           met
-startup    startup_en     18.18 us     at most 50 us             met
-startup    startup_slow   0 us         at most 50 us             met
-psrr       psrr_100k      35.48 dB     at least 25 dB (stretch)  met
-kick       kick           6.704e-08 %  at most 1 %               met
-ptat       iptat          2.301 uA     1.2 to 4.8 uA             met
-headroom   tail_headroom  688.6 mV     at least 50 mV            met
-decap      decap_low      932.6 pF     at least 450 pF           met
-=========  =============  ===========  ========================  =======
+=============  ================  ===========  ========================  =======
+bench          row               figure       limit                     verdict
+=============  ================  ===========  ========================  =======
+main           vref              875.7 mV     810 to 990 mV             met
+main           vref_lo           584.6 mV     540 to 660 mV             met
+psrr           psrr_dc           55.45 dB     at least 40 dB            met
+ramp           ramp_1us          14.81 us     at most 50 us             met
+ramp           ramp_10us         21.41 us     at most 50 us             met
+stab_buf       pm_buf            70.29 deg    at least 60 deg           met
+stab_ctat      pm_ctat           63.18 deg    at least 60 deg           met
+startup        startup_en        14.94 us     at most 50 us             met
+startup        startup_slow      0 us         at most 50 us             met
+psrr           psrr_100k         55.67 dB     at least 25 dB (stretch)  met
+kick           kick              6.763e-08 %  at most 1 %               met
+ptat           iptat             2.301 uA     1.2 to 4.8 uA             met
+headroom       tail_headroom     688.5 mV     at least 50 mV            met
+psrr           psrr_worst        54.08 dB     at least 38 dB            met
+psrr           psrr_worst_lo     56.91 dB     at least 38 dB            met
+startup        quick_startup_en  14.94 us     at most 25 us             met
+ramp           quick_ramp_1us    14.81 us     at most 25 us             met
+ramp           quick_ramp_10us   21.41 us     at most 25 us             met
+core_headroom  core_headroom     208.6 mV     at least 50 mV            met
+decap          decap_low         932.6 pF     at least 450 pF           met
+=============  ================  ===========  ========================  =======
+
+stab_buf, 30 mismatch samples, ss, res and cap low, -40 C, 1.62 V (ss_rc_low)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+::
+
+    signoff sim crossings/nelda_crossings.toml stab_buf --corner ss_rc_low --at temp=-40 --at vdd=1.62 --samples 30 -j 6 --out build/crossings/samples_stab_buf_ss_rc_low
+
+Wall time 31 s.
+
+======  ============  =========  ===============  =======
+row     worst sample  figure     limit            verdict
+======  ============  =========  ===============  =======
+pm_buf  10            67.07 deg  at least 60 deg  met
+======  ============  =========  ===============  =======
