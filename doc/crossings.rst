@@ -151,7 +151,7 @@ Every row met its limit at every crossing, the stretch row psrr_100k included, a
      - ss_rc_low, -40 C, 1.62 V
      - 67.7 deg (ff_hot, sample 10)
 
-The sign-off point figures in the last column come from the CI run of the same circuits (quick_ramp_10us from commit fb7a74a, the others from 96685c0, which differ only in the bypass switch's width). The sign-off points themselves are left out of the tables below. The buffer's margin is lowest on the 0.6 V range at every crossing.
+The sign-off point figures in the last column come from the CI run of commit 578253c, whose circuits are those of the crossing runs. The sign-off points themselves are left out of the tables below. The buffer's margin is lowest on the 0.6 V range at every crossing.
 
 Tail and mirror headroom with low resistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -29,7 +29,7 @@ Each figure names its source:
 - schematic: a run of block schematics only (the core's four blocks wired as in nelda_core for rows kick, iptat and core_headroom).
 - model: ``nelda/model.py``, from block runs of the schematics at the same corner.
 
-Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit 96685c0, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
+Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit 578253c, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
 
 Pins
 ----
@@ -107,9 +107,9 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - source
    * - output voltage, 0.9 V range
      - 810 to 990 (882 to 918 at tt)
-     - 892.7
-     - 898.4
-     - 900.4
+     - 892.9
+     - 898.5
+     - 900.5
      - mV
      - extracted core, rows vref and vref_typ
    * - output voltage, 0.6 V range
@@ -123,28 +123,28 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - at most 200
      - 20.3
      - 20.3
-     - 46.9
+     - 46.8
      - ppm/C
      - extracted core, row tc
    * - output mismatch sigma at 27 C, 30 samples
      - at most 10
-     - 
+     -
      - 6.06
-     - 
+     -
      - mV
      - extracted core, row mismatch
    * - output mismatch sigma at ss_cold and ff_hot, 30 samples each
      - at most 10
      - 5.61
-     - 
+     -
      - 6.71
      - mV
      - extracted core, row mismatch_extremes
    * - output in every mismatch sample, 90 samples
      - 810 to 990
-     - 878.4
-     - 
-     - 914.4
+     - 878.6
+     -
+     - 914.5
      - mV
      - extracted core, row mismatch_window
    * - DC supply rejection at VREF
@@ -155,7 +155,7 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - dB
      - extracted core, row psrr_dc
    * - DC supply rejection at VREF, 0.6 V range
-     - 
+     -
      - 49.5
      - 52.1
      - 63.9
@@ -177,9 +177,9 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, row psrr_worst_lo
    * - peak deviation under a 50 mV, 10 MHz supply square wave behind 10 ohm
      - at most 10
-     - 0.115
-     - 0.203
-     - 0.203
+     - 0.058
+     - 0.151
+     - 0.159
      - mV
      - extracted core, row ripple
    * - peak deviation under a 50 mV, 500 kHz supply square wave behind 10 ohm
@@ -191,36 +191,36 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, row ripple_500k
    * - error at each SAR DAC bit decision, 20 MHz bit rate
      - at most 2
-     - 0.69
-     - 0.88
-     - 1.12
+     - 0.70
+     - 0.89
+     - 1.13
      - mV
      - extracted core, row dac
    * - output sag under a 1.4 uA load step
      - at most 1
-     - 0.38
-     - 0.49
-     - 0.65
+     - 0.41
+     - 0.52
+     - 0.68
      - mV
      - extracted core, row load_sag
    * - settling after a 1 us supply ramp, both supplies
      - at most 50 (25)
      - 11.5
-     - 12.8 to 13.7
+     - 12.9 to 13.8
      - 17.0
      - us
      - extracted core, rows ramp_1us and quick_ramp_1us
    * - settling after a 10 us supply ramp, both supplies
      - at most 50 (25)
-     - 18.0
-     - 19.7 to 21.3
-     - 24.7
+     - 18.1
+     - 19.8 to 21.4
+     - 24.8
      - us
      - extracted core, rows ramp_10us and quick_ramp_10us
    * - settling from the EN edge, supply steady, both supplies
      - at most 50 (25)
      - 11.5
-     - 12.9 to 13.9
+     - 13.0 to 14.0
      - 16.9
      - us
      - extracted core, rows startup_en and quick_startup_en
@@ -233,9 +233,9 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, row startup_slow
    * - supply current, enabled, DAC idle
      - at most 100 at tt
-     - 
+     -
      - 75.1
-     - 
+     -
      - uA
      - extracted core, row idd
    * - supply current with EN low
@@ -255,7 +255,7 @@ All figures are on the 0.9 V range unless the row says otherwise.
    * - buffer phase margin in 30 mismatch samples at ss_cold and ff_hot each
      - at least 60
      - 67.7
-     - 
+     -
      - 73.7
      - deg
      - extracted core, row pm_buf_mismatch
@@ -288,7 +288,7 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - mV
      - model against extracted core, row model
    * - model against the transistors, 0.6 V range
-     - 
+     -
      - 0.27
      - 0.27
      - 0.50
@@ -374,7 +374,7 @@ The model writes VCORE(T) = R3(T) (a_P V_R1(T)/R1(T) + a_C V_GS6(T)/R2(T)) and V
      - 1.000017, 2.000014
      - 0.999997, 2.000030
      - 1.000010, 2.000007
-     - 
+     -
    * - buffer output offset at 27 C, 0.9 V and 0.6 V range
      - -3.15, -1.22
      - -3.71, -1.50
@@ -395,7 +395,7 @@ VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT 
 Start-up, enable and range
 --------------------------
 
-After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (about 0.23 V at ss_cold and 0.3 V at tt) and pauses there for at most 3.5 us (less than 1 us at ff_hot). While VX lies more than about 100 mV under M6's VGS, a second sense node in nelda_startup switches a start current of about 10 uA (a PTAT copy) into NA, the CTAT loop's 55 pF, which carries NA to its operating point in about 4 us where M5's 1.2 uA alone took 10 to 20 us. The start current stops once VX has risen that far, 6.5 to 10.7 us after the EN edge, and the output climbs to its final value. During start-up the filter resistor RF is bypassed, so that R3 charges CF directly (65 kohm into 22 pF), and the bypass opens 17 to 36 us after the start current stops (23 to 47 us after the EN edge), long after VR3 has settled. EN low closes the bypass again, so CF follows R3 to VSS. At ss_cold and 1.62 V the last 2 us of a start are set by the buffer slewing the 1 nF decoupling at about 64 mV/us. The kick's current 40 us after the enable edge is at most 5.0e-8 % of the core current (row kick, schematics of the core's blocks). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.28 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
+After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (about 0.23 V at ss_cold and 0.3 V at tt) and pauses there for at most 3.5 us (less than 1 us at ff_hot). While VX lies more than about 100 mV under M6's VGS, a second sense node in nelda_startup switches a start current of about 10 uA (a PTAT copy) into NA, the CTAT loop's 55 pF, which carries NA to its operating point in about 4 us where M5's 1.2 uA alone took 10 to 20 us. The start current stops once VX has risen that far, 6.5 to 10.7 us after the EN edge, and the output climbs to its final value. During start-up the filter resistor RF is bypassed, so that R3 charges CF directly (65 kohm into 22 pF), and the bypass opens 17 to 36 us after the start current stops (23 to 47 us after the EN edge), long after VR3 has settled. EN low closes the bypass again, so CF follows R3 to VSS. At ss_cold and 1.62 V the last 2 us of a start are set by the buffer slewing the 1 nF decoupling at about 64 mV/us. The kick's current 40 us after the enable edge is at most 5.0e-8 % of the core current (row kick, schematics of the core's blocks). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.29 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
 
 .. image:: startup.png
 

@@ -169,7 +169,7 @@ These cases failed in runs made while the core was finished and drawn, and each 
 Review of the built IP
 ----------------------
 
-Once every row of the specification was met, the landed IP was read again: the circuits, benches and waveforms, the drawn core and its extraction, the model, the noise estimate and the datasheet. The cases below came out of that reading, and DR5-3 out of a reading of the work that followed it. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit CIHASH, unless it says otherwise.
+Once every row of the specification was met, the landed IP was read again: the circuits, benches and waveforms, the drawn core and its extraction, the model, the noise estimate and the datasheet. The cases below came out of that reading, and DR5-3 out of a reading of the work that followed it. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit 578253c, unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ Once every row of the specification was met, the landed IP was read again: the c
      - medium
      - Both sweeps (model and tc) run at a relative tolerance of 1e-5, where a tighter setting moves no point by more than 0.0044 mV and costs no time (recorded in doc/failures.rst).
      - rows model and tc
-     - tc 20.3 to 46.9 ppm/C
+     - tc 20.3 to 46.8 ppm/C
    * - DR4-9
      - Three mutations of the model (gain inverted, a_P taken from i11, VGS6 replaced by V_R1) passed every test, and the node-set test checked only the line's format.
      - medium

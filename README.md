@@ -31,21 +31,21 @@ EN and RANGE are CMOS levels of VDD. Each block makes its own complement with on
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nelda_ref.toml` of `.ci/run` on a clean clone of commit 96685c0, at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). In every deck that holds the core, nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance. nelda_amp, nelda_fbdiv and nelda_decap are simulated from their schematics (kit devices with junction areas and estimated wire loads), and rows kick, iptat and core_headroom come from block benches of the core's four schematics. The source column says which. signoff's own table marks every row "met on the schematic", because each of these decks still holds at least one block that is not drawn. The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
+The figures below come from the whole `signoff run signoff/nelda_ref.toml` of `.ci/run` on a clean clone of commit 578253c, at the corners tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). In every deck that holds the core, nelda_core is simulated from its drawn layout, extracted by Magic with wiring capacitance. nelda_amp, nelda_fbdiv and nelda_decap are simulated from their schematics (kit devices with junction areas and estimated wire loads), and rows kick, iptat and core_headroom come from block benches of the core's four schematics. The source column says which. signoff's own table marks every row "met on the schematic", because each of these decks still holds at least one block that is not drawn. The worst value over the corners is given, with the corner where it falls. All figures are on the 0.9 V range and before trim unless the row says otherwise.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| vref_typ, output on the 0.9 V range | 882 to 918 mV | 898.4 mV | tt | extracted core | met |
+| vref_typ, output on the 0.9 V range | 882 to 918 mV | 898.5 mV | tt | extracted core | met |
 | vref_lo_typ, output on the 0.6 V range | 588 to 612 mV | 600.0 mV | tt | extracted core | met |
-| vref, 0.9 V range at every corner | 810 to 990 mV | 892.7 to 900.4 mV | ff_hot, ss_cold | extracted core | met |
+| vref, 0.9 V range at every corner | 810 to 990 mV | 892.9 to 900.5 mV | ff_hot, ss_cold | extracted core | met |
 | vref_lo, 0.6 V range at every corner | 540 to 660 mV | 596.1 to 601.5 mV | ff_hot, ss_cold | extracted core | met |
-| tc, box method, -40 to 85 C | at most 200 ppm/C | 46.9 ppm/C | ss_cold | extracted core | met |
+| tc, box method, -40 to 85 C | at most 200 ppm/C | 46.8 ppm/C | ss_cold | extracted core | met |
 | mismatch, output sigma at 27 C | at most 10 mV | 6.06 mV | tt, 30 samples | extracted core | met |
 | psrr_dc, DC PSRR at VREF | at least 40 dB | 44.8 dB | ss_cold | extracted core | met |
-| ripple, 50 mV 10 MHz supply square wave | at most 10 mV | 0.20 mV | tt | extracted core | met |
-| dac, error at each DAC bit decision | at most 2 mV | 1.12 mV | ss_cold | extracted core | met |
+| ripple, 50 mV 10 MHz supply square wave | at most 10 mV | 0.16 mV | ss_cold | extracted core | met |
+| dac, error at each DAC bit decision | at most 2 mV | 1.13 mV | ss_cold | extracted core | met |
 | ramp_1us, settling after a 1 us supply ramp | at most 50 us | 17.0 us | ss_cold, 1.62 V | extracted core | met |
-| ramp_10us, settling after a 10 us supply ramp | at most 50 us | 24.7 us | ss_cold, 1.62 V | extracted core | met |
+| ramp_10us, settling after a 10 us supply ramp | at most 50 us | 24.8 us | ss_cold, 1.62 V | extracted core | met |
 | idd, supply current | at most 100 uA | 75.1 uA | tt | extracted core | met |
 | pm_buf, buffer phase margin, worse range | at least 60 deg | 68.8 deg | ff_hot, 0.6 V range | extracted core | met |
 | pm_ctat, CTAT loop phase margin | at least 60 deg | 61.5 deg | ff_hot | extracted core | met |
@@ -66,7 +66,7 @@ The project's own rows, from the design review and the block runs:
 | noise_lf, output noise from 0.1 to 10 Hz | at most 45 uV rms | 35.8 uV rms | tt | .noise estimate, extracted core |
 | quick_startup_en, settling from the enable edge | at most 25 us | 16.9 us | ss_cold, 1.62 V | extracted core |
 | quick_ramp_1us, settling after a 1 us supply ramp | at most 25 us | 17.0 us | ss_cold, 1.62 V | extracted core |
-| quick_ramp_10us, settling after a 10 us supply ramp | at most 25 us | 24.7 us | ss_cold, 1.62 V | extracted core |
+| quick_ramp_10us, settling after a 10 us supply ramp | at most 25 us | 24.8 us | ss_cold, 1.62 V | extracted core |
 | quick_reenable, settling after EN rises from 50 us low | at most 25 us | 16.8 us | ss_cold, 1.62 V | extracted core |
 | core_headroom, least VSD over VDSAT of the core's mirror units | at least 50 mV | 79.3 mV | ss_cold (M9) | schematics of the core's blocks |
 | pm_buf_mismatch, buffer phase margin in every sample | at least 60 deg | 67.7 deg | ff_hot, 60 samples | extracted core |
@@ -74,24 +74,24 @@ The project's own rows, from the design review and the block runs:
 | kick, kick current 40 us after the enable edge | at most 1 % of the core current | 5.0e-8 % | ff_hot | schematics of the core's blocks |
 | iptat, PTAT current of the block run | 1.2 to 4.8 uA | 1.65 to 3.08 uA | ss_cold, ff_hot | schematics of the core's blocks |
 | tail_headroom, amplifier tail VSD above VDSAT, INP at 0.48 V | at least 50 mV | 76.3 mV | ss_cold | extracted core |
-| load_sag, output sag under a 1.4 uA load step | at most 1 mV | 0.65 mV | ss_cold | extracted core |
+| load_sag, output sag under a 1.4 uA load step | at most 1 mV | 0.68 mV | ss_cold | extracted core |
 | decap_low, decoupling at 0.6 V | at least 450 pF | 884 pF | ff_hot | schematic of nelda_decap |
 | mismatch_extremes, output sigma | at most 10 mV | 6.71 mV | ss_cold, 30 samples | extracted core |
-| mismatch_window, every sample's VREF | 810 to 990 mV | 878.4 to 914.4 mV | ff_hot, ss_cold | extracted core |
+| mismatch_window, every sample's VREF | 810 to 990 mV | 878.6 to 914.5 mV | ff_hot, ss_cold | extracted core |
 | mismatch_start, every sample's V(R1) | 42 to 108 mV | 52.0 to 82.0 mV | ss_cold, ff_hot | extracted core |
 | idd_off, supply current with EN low | at most 1000 nA | 53.5 nA | ff_hot | extracted core |
-| zero_state_release, start-up out of the zero-current state | at most 50 us | 1.28 us | ss_cold, 30 samples | extracted core |
+| zero_state_release, start-up out of the zero-current state | at most 50 us | 1.29 us | ss_cold, 30 samples | extracted core |
 | model_ptat_slope, PTAT slope of the model's block run against the whole circuit | at most 1 % | 0.0049 % | ss_cold | schematic block run against the extracted core |
 | noise_estimate, block estimate over the whole circuit's noise, 10 Hz to 1 MHz | 0.8 to 1.25 | 0.994 to 1.000 | ss_cold, ff_hot | .noise of schematic blocks against the extracted core |
 | range_down, settling after RANGE falls | at most 50 us | 4.16 us | ss_cold | extracted core |
 | range_up, settling after RANGE rises | at most 50 us | 5.30 us | ss_cold | extracted core |
 | reenable, settling after EN rises from 50 us low | at most 50 us | 16.8 us | ss_cold | extracted core |
 
-quick_ramp_10us holds with 0.26 us to spare at ss_cold and 1.62 V. The core has settled about 2 us before that, and the rest is the buffer slewing the 1 nF decoupling at about 64 mV/us.
+quick_ramp_10us holds with 0.25 us to spare at ss_cold and 1.62 V. The core has settled about 2 us before that, and the rest is the buffer slewing the 1 nF decoupling at about 64 mV/us.
 
-signoff/nelda_core.toml holds the drawn core to its own row vcore, the core voltage with the amplifier as its load, 447.5 to 452.1 mV against 405 to 495 mV on the extraction at every corner, and to row core_area, 43,861 um² against at most 45,349 um².
+signoff/nelda_core.toml holds the drawn core to its own row vcore, the core voltage with the amplifier as its load, 447.6 to 452.2 mV against 405 to 495 mV on the extraction at every corner, and to row core_area, 43,861 um² against at most 45,349 um².
 
-The planted faults are caught in the same CI run. ctat_no_compensation (the 55 pF at NA left out of the schematic and the drawn core) gives a phase margin of -77.8 to -77.4 deg in stab_ctat. kick_never_releases (the kick's gate tied to ENB in place of Q2, in the schematic and the drawn core) lifts the transistors' output while the model's block runs, which hold no start-up, stay where they were, so row model fails at every corner with err_mv 128.3 to 203.2 mV. layout_open_mirror_contact (the only via of mirror unit XM3's drain left out) fails LVS. The crossings of the supply, temperature and passive corners that sign-off does not simulate are run by `make crossings` and recorded in doc/crossings.rst.
+The planted faults are caught in the same CI run. ctat_no_compensation (the 55 pF at NA left out of the schematic and the drawn core) gives a phase margin of -77.8 to -77.4 deg in stab_ctat. kick_never_releases (the kick's gate tied to ENB in place of Q2, in the schematic and the drawn core) lifts the transistors' output while the model's block runs, which hold no start-up, stay where they were, so row model fails at every corner with err_mv 128.4 to 203.2 mV. layout_open_mirror_contact (the only via of mirror unit XM3's drain left out) fails LVS. The crossings of the supply, temperature and passive corners that sign-off does not simulate are run by `make crossings` and recorded in doc/crossings.rst.
 
 The output noise at tt is 35.8 uV rms from 0.1 to 10 Hz and 77.9 uV rms from 10 Hz to 1 MHz (.noise of the whole circuit on the extracted core, an estimate because ngspice's devices are silent in transient). The noise bench prints each block's share. At tt the core and its filter give 56 uV rms (the filter's own kT/C 27 uV of it) and the buffer 54 uV rms. The filter is the bottom row of the drawn core, 143 x 61 um (8,700 um²): RF takes 60 x 54 um with its end dummies, and the eight gates of CF with the 50 x 50 um MIM stacked over them take the other 81 um of the row.
 
@@ -99,26 +99,26 @@ The output noise at tt is 35.8 uV rms from 0.1 to 10 Hz and 77.9 uV rms from 10 
 
 ## CI time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 10 min 21 s of wall time on 8 cores (commit 96685c0), of which `signoff run signoff/nelda_ref.toml` took about 9 min. The table gives each bench of that run, with its runs over the three corners, supply ends and samples, and its simulation time summed over the runs and divided by the 8 cores. The runs overlap, so the column adds up to 8.7 min against the 9 min of wall time. The two planted faults of nelda_ref took 31 s more, and the whole of signoff/nelda_core.toml 30 s.
+The whole `.ci/run` on a clean clone with an empty HOME took 8 min 55 s of wall time on 8 cores (commit 578253c), of which the spec group of `signoff run signoff/nelda_ref.toml` took 7 min 32 s. The table gives each bench of that run, with its runs over the three corners, supply ends and samples, and its simulation time summed over the runs and divided by the 8 cores. The column adds up to 7.4 min, against the 7.5 min of wall time of that group. The two planted faults of nelda_ref took 29 s more, and the whole of signoff/nelda_core.toml about 30 s.
 
 | bench | runs | minutes on 8 cores |
 |---|---|---|
-| mismatch | 90 (30 samples at each corner) | 2.31 |
-| modes | 9 (each corner at its own supply and at both supply ends) | 1.10 |
-| dac | 3 | 0.97 |
-| false_state | 90 (30 samples at each corner) | 0.87 |
-| ramp | 6 (both supply ends) | 0.67 |
-| stab_buf | 63 (three corners, and 30 samples at ss_cold and ff_hot) | 0.57 |
-| startup | 7 (both supply ends, and ff_hot at -40 C) | 0.54 |
-| ripple | 3 | 0.41 |
-| load | 3 | 0.28 |
-| ripple_500k | 3 | 0.27 |
-| model | 3 | 0.21 |
-| main | 3 | 0.16 |
-| tc | 3 | 0.10 |
-| iq_off, iq, noise, kick, psrr, ptat, stab_ctat, headroom, core_headroom, decap | 25 | 0.21 |
+| mismatch | 90 (30 samples at each corner) | 1.82 |
+| modes | 9 (each corner at its own supply and at both supply ends) | 1.17 |
+| false_state | 90 (30 samples at each corner) | 0.80 |
+| dac | 3 | 0.77 |
+| stab_buf | 63 (three corners, and 30 samples at ss_cold and ff_hot) | 0.58 |
+| ramp | 6 (both supply ends) | 0.47 |
+| startup | 7 (both supply ends, and ff_hot at -40 C) | 0.43 |
+| ripple | 3 | 0.34 |
+| ripple_500k | 3 | 0.28 |
+| load | 3 | 0.21 |
+| model | 3 | 0.17 |
+| main | 3 | 0.13 |
+| tc | 3 | 0.08 |
+| iq_off, noise, iq, kick, psrr, ptat, stab_ctat, core_headroom, headroom, decap | 24 | 0.17 |
 
-The longest single run is one dac run of 2.7 min, which sets the least time of the whole run. A stab_buf sample takes 4 to 5 s and a ripple_500k run 45 s.
+The longest single run is one dac run of 2.1 min, which sets the least time of the whole run. A stab_buf sample takes 4 to 5 s, a core_headroom run 1.3 s and a ripple_500k run 44 s.
 
 ## Layout
 
@@ -146,7 +146,7 @@ signoff checks no antennas, so `make antenna` runs Magic's antenna check on ever
 | `make datasheet` | redraws the datasheet's plots in doc/ from the runs of the last `signoff run signoff/nelda_ref.toml`, and doc/layout.png |
 | `make check` | runs the tests, the antenna check, rebuilds the gm/ID tables, draws the core and runs `signoff run` on signoff/nelda_core.toml and signoff/nelda_ref.toml, and fails if any of them fails |
 | `make antenna` | runs Magic's antenna check on every GDS under build/gds/, printing each violation |
-| `make crossings` | runs the block benches at the crossings of the specification's ranges, outside CI (about 20 min) |
+| `make crossings` | runs the block benches at the crossings of the specification's ranges, then stab_buf under 30 mismatch samples at slow MOS with low passives, -40 C and 1.62 V, outside CI (12 min 40 s of wall time with six runs at once, `--jobs 6`; the make target runs three) |
 | `make resistors` | measures the kit's polysilicon resistors over temperature at the three corners |
 
 `make setup` makes the virtual environment under build/ with the pinned numpy, matplotlib, pytest and gdstk, and every command calls it. `.ci/run` installs what the machine lacks and calls `make check`.
@@ -183,8 +183,8 @@ R1 is res_generic_po and R2 and R3 are res_high_po, the pair with the least curv
 |---|---|
 | cells/ | one SPICE subcircuit a block, hand-written |
 | benches/ | ngspice decks and the bench SAR DAC |
-| nelda/ | gm/ID tables and their generator, resistor characterisation, measurements, the model and its noise estimate, datasheet plots, crossing runs |
-| signoff/ | the two sign-off configurations, the copied locked limits and the pending list |
+| nelda/ | gm/ID tables and their generator, resistor characterisation, measurements, the model and its noise estimate, the antenna check, datasheet plots, crossing runs |
+| signoff/ | the two sign-off configurations, the copied locked limits (with those of the blocks still to be drawn) and the pending list |
 | layout/ | the gdstk script that draws nelda_core, and its plot |
 | crossings/ | the configuration of the crossing runs, kept out of signoff/ |
 | tests/ | pytest tests, test inputs (cases/), planted faults (faults/) |
