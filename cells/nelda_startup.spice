@@ -31,15 +31,15 @@ xmken NK ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 xmk VBN Q2 NK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ctat loop start: a vbp copy holds sn high until vx nears vgs6
-* xls2 sinks about twenty times xls1's current at m6's vgs, so sn falls about 100 mV of vx before the loop settles,
-* far enough below it that the loop's own undershoot does not fire the kick again
+* xls2 sinks about twenty times xls1's current at m6's vgs, so sn falls while vx is still about 100 mV short of it,
+* far enough that the loop's own undershoot does not fire the kick again
 xls1 SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xls2 SN VX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xlsc SN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xlip SK SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xlin SK SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* na start current, a ptat copy of about 10 uA at ss_cold switched by sk, charges the 55 pF in about 4 us where m5 alone took 20 us
+* na start current: a ptat copy of about 10 uA at ss_cold, switched by sk, charges the 55 pF in about 4 us where m5 alone took 20 us
 xlka NKA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlkb NA SK NKA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
