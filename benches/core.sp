@@ -14,7 +14,7 @@ ven ens 0 pwl(0 0 10u {vdd})
 ren ens en 1k
 
 * vg joined to vx, as in nelda_ref
-xdut vdd 0 en vcore ibp vx vx nelda_core
+xdut vdd 0 en 0 0 0 0 0 vdd vcore ibp vx vx nelda_core
 
 * next stage: ibp into the amplifier's bias diode, vcore on its input gates
 vinn innsrc 0 0.45

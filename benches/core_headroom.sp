@@ -17,10 +17,10 @@ vrange rgs 0 {vdd}
 rrange rgs range 1k
 
 * the core's blocks, wired as in nelda_core, into the buffer
-xstart vdd 0 en vbp vbpc vbn vg na byp nelda_startup
+xstart vdd 0 en vbp vbpc vbn vg na vcp byp bypb nelda_startup
 xptat vdd 0 en vbp vbpc vbn ibp nelda_ptat
 xctat vdd 0 en vbp vbpc vg vg vcp na nelda_ctat
-xsum vdd 0 vbp vbpc vcp byp vcore nelda_sum
+xsum vdd 0 vbp vbpc vcp byp bypb 0 0 0 0 0 vdd vcore nelda_sum
 xamp vdd 0 en ibp vcore fb vref nelda_amp
 xdiv vdd 0 range vref fb nelda_fbdiv
 xdecap vref 0 nelda_decap

@@ -11,7 +11,7 @@ ren ensrc en 1k
 vrange rangesrc 0 pwl(0 0 10u {vdd})
 rrange rangesrc range 1k
 
-xdut vdd 0 en range vref nelda_ref
+xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 
 * dac load, charge sensed between vref and the array
 vdac vref vrefdac 0

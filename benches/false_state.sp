@@ -10,7 +10,7 @@ ren ens en 1k
 vrange rgs 0 {vdd}
 rrange rgs range 1k
 
-xdut vdd 0 en range vref nelda_ref
+xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 
 * state of the operating point without node sets, mismatch sample 16 at tt
 * The pmos mirror gates sit near ground, but vbpc is held 0.2 V below vdd, so every cascode is off.

@@ -14,7 +14,7 @@ Vrange RGS 0 {vdd}
 Rrange RGS RANGE 1k
 
 * real core for the tail bias, INP held at the top of the VCORE range through the core's 200 kohm
-xcore VDD 0 EN VCORE IBP VG VG nelda_core
+xcore VDD 0 EN 0 0 0 0 0 VDD VCORE IBP VG VG nelda_core
 Vinp INPS 0 0.48
 Rinp INPS INP 200k
 

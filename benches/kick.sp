@@ -12,10 +12,10 @@ ven ens 0 pwl(0 0 20u 0 20.001u {vdd})
 ren ens en 1k
 
 * the core's blocks, wired as in nelda_core
-xstart vdd 0 en vbp vbpc vbn vg na byp nelda_startup
+xstart vdd 0 en vbp vbpc vbn vg na vcp byp bypb nelda_startup
 xptat vdd 0 en vbp vbpc vbn ibp nelda_ptat
 xctat vdd 0 en vbp vbpc vg vg vcp na nelda_ctat
-xsum vdd 0 vbp vbpc vcp byp vcore nelda_sum
+xsum vdd 0 vbp vbpc vcp byp bypb 0 0 0 0 0 vdd vcore nelda_sum
 
 * the amplifier's bias diode as the load of ibp
 xbias ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58

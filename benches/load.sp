@@ -10,7 +10,7 @@ ven1 ensrc1 0 pwl(0 0 10u {vdd})
 ren1 ensrc1 en1 1k
 vrange1 rangesrc1 0 pwl(0 0 10u {vdd})
 rrange1 rangesrc1 range1 1k
-xdut1 vdd1 0 en1 range1 vref1 nelda_ref
+xdut1 vdd1 0 en1 range1 0 0 0 0 0 vdd1 vref1 nelda_ref
 iload1 vref1 0 pwl(0 0 100u 0 100.001u 1.4u)
 
 vsup2 vsup2 0 pwl(0 0 10u {vdd})
@@ -19,7 +19,7 @@ ven2 ensrc2 0 pwl(0 0 10u {vdd})
 ren2 ensrc2 en2 1k
 vrange2 rangesrc2 0 0
 rrange2 rangesrc2 range2 1k
-xdut2 vdd2 0 en2 range2 vref2 nelda_ref
+xdut2 vdd2 0 en2 range2 0 0 0 0 0 vdd2 vref2 nelda_ref
 iload2 vref2 0 pwl(0 0 100u 0 100.001u 1.4u)
 
 * idle dacs

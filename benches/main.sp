@@ -10,7 +10,7 @@ ren ens en 1k
 vrange rgs 0 pwl(0 0 10u {vdd} 150u {vdd} 150.001u 0)
 rrange rgs range 1k
 
-xdut vdd 0 en range vref nelda_ref
+xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vrange rgs 0 {range*vdd}
 rrange rgs range 1k
 .param range=1
 
-xdut vdd 0 en range vref nelda_ref
+xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 
 * bench sar dac, idle with its top plate sampled
 vin vins 0 0.45

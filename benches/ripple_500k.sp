@@ -12,7 +12,7 @@ ren ensrc en 1k
 vrange rangesrc 0 {vdd}
 rrange rangesrc range 1k
 
-xdut vdd 0 en range vref nelda_ref
+xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 
 * idle dac: top plate sampling, every plate on VSS
 vin vinsrc 0 0.45

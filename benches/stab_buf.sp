@@ -16,7 +16,7 @@ Vrange RGS 0 {rng*vdd}
 Rrange RGS RANGE 1k
 
 * reference as in nelda_ref, opened at the divider tap
-xcore VDD 0 EN VCORE IBP VG VG nelda_core
+xcore VDD 0 EN 0 0 0 0 0 VDD VCORE IBP VG VG nelda_core
 xamp VDD 0 EN IBP VCORE INN VREF nelda_amp
 xdiv VDD 0 RANGE VREF FB nelda_fbdiv
 xdecap VREF 0 nelda_decap

@@ -17,7 +17,7 @@ vrange rgs 0 {vdd}
 rrange rgs range 1k
 
 * nelda_ref opened between vx and vg
-xcore vdd 0 en vcore ibp vg vx nelda_core
+xcore vdd 0 en 0 0 0 0 0 vdd vcore ibp vg vx nelda_core
 xamp vdd 0 en ibp vcore fb vref nelda_amp
 xdiv vdd 0 range vref fb nelda_fbdiv
 xdecap vref 0 nelda_decap

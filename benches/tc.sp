@@ -11,7 +11,7 @@ ren ens en 1k
 vrange rgs 0 {vdd}
 rrange rgs range 1k
 
-xdut vdd 0 en range vref nelda_ref
+xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 
 * bench sar dac, idle with its top plate sampled
 vin vins 0 0.45

@@ -39,39 +39,37 @@ xm8c VCP VBPC D8 VDD sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=
 xm9 D9 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm9c VX VBPC D9 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* r2, 31 units of 7.19 kohm in 1.41 um poly, sets the ctat share for zero slope at 27 C
+* r2, 29 units of 7.69 kohm in 1.41 um poly, sets the ctat share for zero slope at 27 C
 * one unit length with r3, so that the two interdigitate
-xr2_1 VX R2_1 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_2 R2_1 R2_2 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_3 R2_2 R2_3 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_4 R2_3 R2_4 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_5 R2_4 R2_5 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_6 R2_5 R2_6 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_7 R2_6 R2_7 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_8 R2_7 R2_8 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_9 R2_8 R2_9 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_10 R2_9 R2_10 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_11 R2_10 R2_11 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_12 R2_11 R2_12 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_13 R2_12 R2_13 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_14 R2_13 R2_14 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_15 R2_14 R2_15 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_16 R2_15 R2_16 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_17 R2_16 R2_17 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_18 R2_17 R2_18 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_19 R2_18 R2_19 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_20 R2_19 R2_20 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_21 R2_20 R2_21 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_22 R2_21 R2_22 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_23 R2_22 R2_23 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_24 R2_23 R2_24 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_25 R2_24 R2_25 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_26 R2_25 R2_26 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_27 R2_26 R2_27 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_28 R2_27 R2_28 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_29 R2_28 R2_29 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_30 R2_29 R2_30 VSS sky130_fd_pr__res_high_po_1p41 l=30
-xr2_31 R2_30 VSS VSS sky130_fd_pr__res_high_po_1p41 l=30
+xr2_1 VX R2_1 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_2 R2_1 R2_2 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_3 R2_2 R2_3 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_4 R2_3 R2_4 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_5 R2_4 R2_5 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_6 R2_5 R2_6 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_7 R2_6 R2_7 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_8 R2_7 R2_8 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_9 R2_8 R2_9 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_10 R2_9 R2_10 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_11 R2_10 R2_11 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_12 R2_11 R2_12 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_13 R2_12 R2_13 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_14 R2_13 R2_14 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_15 R2_14 R2_15 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_16 R2_15 R2_16 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_17 R2_16 R2_17 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_18 R2_17 R2_18 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_19 R2_18 R2_19 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_20 R2_19 R2_20 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_21 R2_20 R2_21 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_22 R2_21 R2_22 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_23 R2_22 R2_23 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_24 R2_23 R2_24 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_25 R2_24 R2_25 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_26 R2_25 R2_26 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_27 R2_26 R2_27 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_28 R2_27 R2_28 VSS sky130_fd_pr__res_high_po_1p41 l=32.15
+xr2_29 R2_28 VSS VSS sky130_fd_pr__res_high_po_1p41 l=32.15
 
 * dominant pole of the loop, 55 pF: the 5 pF mim over 50 pF of gate, which is inverted because na sits near 0.9 V
 * twice the loop gain of the half m8 needs it for the same crossover

@@ -1,4 +1,4 @@
-.subckt nelda_startup VDD VSS EN VBP VBPC VBN VX NA BYP
+.subckt nelda_startup VDD VSS EN VBP VBPC VBN VX NA VCP BYP BYPB
 
 * enable
 xinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -43,14 +43,25 @@ xlin SK SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.4
 xlka NKA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlkb NA SK NKA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* filter bypass: bd sits at vdd while disabled and while the loop starts, then a vbn copy lets it fall,
-* and two inverters turn it into a clean release of byp some 15 to 35 us later
+* filter bypass: bd sits at vdd while disabled and while the loop starts, then a replica of r3's current
+* (one ptat and two ctat shares at 0.5 % of a unit) discharges it, so the release moves by 15 % with the
+* supply and little with process and temperature, where the ptat copy alone varied by 1.9 times
+* the replica devices are 20 um2 or more, because a 1 mV offset moves a weak-inversion current by 3 to 4 %
+xtp1 TP1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xtp2 TD VBP TP1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xtc1 TC1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtc2 TD VCP TC1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtd TD TD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbd BD TD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbe BD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xbk BD SK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xbd BD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xbc VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbc VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=12 as=2.61 ad=2.61 ps=18.58 pd=18.58
+
+* three inverters give byp and its complement sharp edges one gate delay apart
 xb1p BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xb1n BDB BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xb2p BYP BDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xb2n BYP BDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xb3p BYPB BYP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xb3n BYPB BYP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends nelda_startup
