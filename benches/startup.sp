@@ -27,14 +27,15 @@ set wr_vecnames
 * Nets inside the drawn core go by their names in its flat extraction (xdut.xcore.xptat_sr1 for sr1 of
 * xptat): signoff maps schematic probe names only through listed cells, and nelda_ref is left unlisted so
 * that the core's layout stays in use. Under --schematic these probes do not resolve and the run fails.
-save v(vref) v(xdut.xcore.xptat_sr1)
+save v(vref) v(xdut.xcore.xptat_sr1) v(xdut.xcore.byp)
 
 * core current from the drop across r1, which holds on the extracted core
-tran 20n 170u
+* the run goes on 310 us past the edge, because the filter recovers from its bypass with 66 us
+tran 20n 330u
 meas tran vr1_at find v(xdut.xcore.xptat_sr1) at=60u
 let vr1_mv = vr1_at*1000
 echo "vr1_mv = $&vr1_mv"
-wrdata startup_en.txt v(vref)
+wrdata startup_en.txt v(vref) v(xdut.xcore.byp)
 
 alterparam vstart=0
 alterparam ramp=1m

@@ -107,21 +107,23 @@ def check_range(value, bounds, what):
         raise MeasureError(f"{what} is {value:g}, outside {bounds[0]:g} to {bounds[1]:g}")
 
 
-def settling_time(table, column, start, final_time, band, bounds, still, still_time):
+def settling_time(table, column, start, final_time, band, bounds, still, still_time, absolute=False):
+    # band and still are shares of the final value, or volts when absolute
     final = table.at(column, final_time)
     check_range(final, bounds, f"the final value of {column}")
+    scale = 1.0 if absolute else abs(final)
 
     # a part that is still creeping at the final time has no final value yet
     table.check_time(final_time - still_time, f"start of the still window of {column}")
     _, recent = table.segment(column, final_time - still_time, final_time)
-    if recent.max() - recent.min() > still * abs(final):
+    if recent.max() - recent.min() > still * scale:
         raise MeasureError(
             f"{column} still moves by {(recent.max() - recent.min()) * 1e3:g} mV over the "
             f"{still_time * 1e6:g} us before {final_time * 1e6:g} us")
 
     times, values = table.segment(column, start, final_time)
     error = values - final
-    limit = band * abs(final)
+    limit = band * scale
     outside = np.nonzero(np.abs(error) > limit)[0]
     if outside.size == 0:
         return 0.0
@@ -130,6 +132,30 @@ def settling_time(table, column, start, final_time, band, bounds, still, still_t
     fraction = (edge - error[last]) / (error[last + 1] - error[last])
     exit_time = times[last] + fraction * (times[last + 1] - times[last])
     return max(0.0, exit_time - start)
+
+
+def falling_edges(table, column, level):
+    values = table.column(column)
+    index = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return table.scale[index] + fraction * (table.scale[index + 1] - table.scale[index])
+
+
+def release(table, column, switch, start, before, after):
+    """Time from start to the one falling edge of switch, and the step of column across it."""
+    table.check_time(start, "start")
+    high = table.segment(switch, start, table.scale[-1])[1].max()
+    edges = falling_edges(table, switch, high / 2)
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise MeasureError(f"{switch} never falls after {start * 1e6:g} us")
+    if edges.size > 1:
+        raise MeasureError(f"{switch} falls {edges.size} times after {start * 1e6:g} us, "
+                           f"first at {edges[0] * 1e6:g} us")
+    edge = edges[0]
+    step = table.mean(column, edge + after[0], edge + after[1]) - table.mean(column, edge - before[0],
+                                                                            edge - before[1])
+    return edge - start, step
 
 
 def check_steady(table, column, stop, period, limit, what):
@@ -210,10 +236,22 @@ def run(arguments):
         names = arguments.name or []
         if len(names) != len(arguments.column):
             raise MeasureError("give one --name for each --column")
-        return [(name, settling_time(table, column, arguments.start, arguments.final_time,
-                                     arguments.band, arguments.range, arguments.still,
-                                     arguments.still_time) * 1e6)
-                for column, name in zip(arguments.column, names)]
+        if (arguments.band_mv is None) != (arguments.still_mv is None):
+            raise MeasureError("--band-mv and --still-mv go together")
+        absolute = arguments.band_mv is not None
+        band = arguments.band_mv * 1e-3 if absolute else arguments.band
+        still = arguments.still_mv * 1e-3 if absolute else arguments.still
+        figures = [(name, settling_time(table, column, arguments.start, arguments.final_time, band,
+                                        arguments.range, still, arguments.still_time, absolute) * 1e6)
+                   for column, name in zip(arguments.column, names)]
+        if arguments.worst:
+            figures.append((arguments.worst, max(value for name, value in figures)))
+        return figures
+
+    if arguments.command == "release":
+        time, step = release(table, arguments.column, arguments.switch, arguments.start,
+                             arguments.before, arguments.after)
+        return [(arguments.name, time * 1e6), (arguments.step_name, abs(step) * 1e3)]
 
     if arguments.command == "peak":
         if arguments.steady is not None:
@@ -252,6 +290,21 @@ def parser():
                         help="range the final value must lie in, V")
     settle.add_argument("--still", type=float, default=0.001, help="largest movement, share of final")
     settle.add_argument("--still-time", type=float, default=20e-6, help="s before the final time")
+    settle.add_argument("--band-mv", type=float, help="band as an absolute value, mV")
+    settle.add_argument("--still-mv", type=float, help="largest movement as an absolute value, mV")
+    settle.add_argument("--worst", help="also print the largest of the settling times under this name")
+
+    switch = commands.add_parser("release", help="time of a switch's falling edge in us and the step across it in mV")
+    switch.add_argument("file")
+    switch.add_argument("--column", required=True)
+    switch.add_argument("--switch", required=True)
+    switch.add_argument("--start", type=float, required=True, help="s")
+    switch.add_argument("--name", default="release_us")
+    switch.add_argument("--step-name", default="release_step_mv")
+    switch.add_argument("--before", type=float, nargs=2, default=[2e-6, 0.2e-6], metavar=("FROM", "TO"),
+                        help="window before the edge, s before it")
+    switch.add_argument("--after", type=float, nargs=2, default=[3e-6, 5e-6], metavar=("FROM", "TO"),
+                        help="window after the edge, s after it")
 
     peak = commands.add_parser("peak", help="largest deviation from a reference mean in mV")
     peak.add_argument("file")

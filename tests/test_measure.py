@@ -429,3 +429,95 @@ def test_file_from_environment(tmp_path, capsys, monkeypatch):
     status, values, _ = figures(capsys, "tc", "$SIGNOFF_DIR/tc.txt", "--column", "v")
     assert status == 0
     assert values["tc_ppm"] == pytest.approx(100, rel=1e-6)
+
+
+# settling to an absolute band, as for the ten-bit ready time
+
+def ready_args(path, *extra):
+    return ("settle", path, "--column", "v(vref)", "--name", "ready_us", "--start", "20e-6",
+            "--final-time", "330e-6", "--band-mv", "0.22", "--still-mv", "0.02", "--range", "0.81", "0.99",
+            *extra)
+
+
+def test_ready_exponential_absolute_band(tmp_path, capsys):
+    time = np.linspace(0, 330e-6, 33001)
+    vref = np.where(time < 20e-6, 0.0, 0.9 - 0.1 * np.exp(-(time - 20e-6) / 10e-6))
+    path = write(tmp_path / "ready.txt", {"time": time, "v(vref)": vref})
+    status, values, _ = figures(capsys, *ready_args(path))
+    assert status == 0
+    # the relative band of the 1 % settle would give 10 us times ln(0.1 / 9 mV), far shorter
+    assert values["ready_us"] == pytest.approx(10 * math.log(0.1 / 0.22e-3), rel=2e-3)
+
+
+def test_ready_fails_while_creeping(tmp_path, capsys):
+    time = np.linspace(0, 330e-6, 33001)
+    vref = 0.9 + 1.5 * time
+    path = write(tmp_path / "ready.txt", {"time": time, "v(vref)": vref})
+    assert "still moves" in fails(capsys, *ready_args(path))
+
+
+def test_ready_needs_both_absolute_limits(tmp_path, capsys):
+    time = np.linspace(0, 330e-6, 3301)
+    path = write(tmp_path / "ready.txt", {"time": time, "v(vref)": np.full_like(time, 0.9)})
+    argv = [word for word in ready_args(path)]
+    cut = argv.index("--still-mv")
+    del argv[cut:cut + 2]
+    assert "go together" in fails(capsys, *argv)
+
+
+def test_ready_worst_of_two_in_both_orders(tmp_path, capsys):
+    time = np.linspace(0, 330e-6, 33001)
+    fast = np.where(time < 20e-6, 0.0, 0.9 - 0.1 * np.exp(-(time - 20e-6) / 5e-6))
+    slow = np.where(time < 20e-6, 0.0, 0.9 - 0.1 * np.exp(-(time - 20e-6) / 8e-6))
+    for first, second in ((fast, slow), (slow, fast)):
+        path = write(tmp_path / "ready.txt", {"time": time, "a": first, "b": second})
+        status, values, _ = figures(capsys, "settle", path, "--column", "a", "--name", "a_us", "--column", "b",
+                                    "--name", "b_us", "--start", "20e-6", "--final-time", "330e-6",
+                                    "--band-mv", "0.22", "--still-mv", "0.02", "--range", "0.81", "0.99",
+                                    "--worst", "worst_us")
+        assert status == 0
+        assert values["worst_us"] == pytest.approx(8 * math.log(0.1 / 0.22e-3), rel=2e-3)
+        assert values["worst_us"] == max(values["a_us"], values["b_us"])
+
+
+# release of the filter bypass
+
+def release_trace(step, edge=50e-6, falls=1):
+    time = np.linspace(0, 100e-6, 100001)
+    switch = np.full_like(time, 1.8)
+    for k in range(falls):
+        switch[(time >= edge + 10e-6 * k) & (time < edge + 10e-6 * k + 5e-6 * (k + 1 < falls))] = 0.0
+    switch[time >= edge + 10e-6 * (falls - 1)] = 0.0
+    vref = np.where(time < edge, 0.9, 0.9 + step)
+    return {"time": time, "vref": vref, "byp": switch}
+
+
+def test_release_time_and_step(tmp_path, capsys):
+    path = write(tmp_path / "release.txt", release_trace(-0.3e-3))
+    status, values, _ = figures(capsys, "release", path, "--column", "vref", "--switch", "byp",
+                                "--start", "20e-6")
+    assert status == 0
+    assert values["release_us"] == pytest.approx(30, abs=2e-3)
+    assert values["release_step_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_release_step_either_sign(tmp_path, capsys):
+    for step in (0.05e-3, -0.05e-3):
+        path = write(tmp_path / "release.txt", release_trace(step))
+        status, values, _ = figures(capsys, "release", path, "--column", "vref", "--switch", "byp",
+                                    "--start", "20e-6")
+        assert status == 0
+        assert values["release_step_mv"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_release_never_falls(tmp_path, capsys):
+    columns = release_trace(0.0)
+    columns["byp"] = np.full_like(columns["time"], 1.8)
+    path = write(tmp_path / "release.txt", columns)
+    assert "never falls" in fails(capsys, "release", path, "--column", "vref", "--switch", "byp", "--start", "20e-6")
+
+
+def test_release_that_fires_twice_fails(tmp_path, capsys):
+    path = write(tmp_path / "release.txt", release_trace(0.0, edge=40e-6, falls=2))
+    assert "falls 2 times" in fails(capsys, "release", path, "--column", "vref", "--switch", "byp",
+                                    "--start", "20e-6")
