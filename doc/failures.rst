@@ -272,3 +272,18 @@ The buffer's own noise at VREF (nelda_amp, nelda_fbdiv and nelda_decap) was 119.
 A load unit of three w=1 l=2 devices in series behaves as one w=1 l=6 device, whose flicker noise current is far lower at the same current. A single w=1 l=2 device at the same VGS carries three units' current, so XMsink and XMup keep the short unit with a third of the device count, and the gate load on DP and DN stays below that of the first circuit. The lower output current (XMout 10 units in place of 11) narrows the noise bandwidth and pays for part of the divider current.
 
 The divider now carries 8.7 uA at tt, and the supply current at tt is 74.9 uA against 69.2 uA. Its lower resistance cuts the loop gain on the 0.9 V range from about 60 dB to 44 to 48 dB, which lowers VREF by about 3 mV at tt (898.8 mV). load_sag stays at 0.73 mV at ss_cold, because the closed-loop output resistance depends on the loop's transconductance and not on the resistance at the output. The tap switches were widened to w=2 so that their on-resistance adds little noise beside the 19 to 26 kohm of the tap. With the new buffer the noise is 49.0 to 56.3 uV rms at the three corners (12.0 to 13.1 uV from 0.1 to 10 Hz), and the whole circuit gives 35.3 uV from 0.1 to 10 Hz at tt.
+
+Bypass release timed by a PTAT copy
+-----------------------------------
+
+With the bypass timed by a VBN copy (W = 0.42 um, L = 4 um) discharging a 24 um² gate, the bypass opened 21.5 to 23.4 us after the enable edge at ff_hot, 29.3 to 31.7 us at tt and 47.1 to 50.0 us at ss_cold (start-up runs of the extracted core of commit c223c87, scratch deck with BYP, BD and SN probed). VR3 was within 0.03 mV of its final value 18 to 21 us after the edge at every corner, about 11 to 12 us after the CTAT loop's start current stopped, so the release had to fall between about 22 and 35 us. The discharge alone varied by 2.4 times between ff_hot and ss_cold, more than the 1.9 times of the PTAT current, because a narrow L = 4 um copy of the L = 2 um M1 does not keep its ratio across the corners. The discharge current is now a replica of R3's current (one PTAT and two CTAT shares), which depends on the corner only through the high-po sheet resistance.
+
+Latch on the bypass delay node
+------------------------------
+
+An NMOS (W = 0.42 um, L = 1 um) from BD to VSS driven by BDB was tried, to make BD fall abruptly once the first inverter switched. At ss_cold and 1.62 V the operating point before the enable edge put BD at 0.48 V, where the latch's NMOS held it against the weak slow-corner PMOS that presets it, so BYP stayed low and the bypass never closed during start-up (VREF took 297 us to settle). The latch was taken out. Without it the third inverter still gives BYP and BYPB clean edges, and the step at VCORE when the bypass opens was 0.001 to 0.011 mV on the schematic at the three corners and both supply ends.
+
+Replica of minimum-width devices
+--------------------------------
+
+The first replica of R3's current used W = 0.42 um copies (L = 16 um PMOS, L = 4 um NMOS diode into an L = 12 um mirror). At tt the bypass opened 9.6 us after the edge, while the core was still 26 mV from its final value, because the delay node fell at 0.37 V/us, about 3.5 times faster than the W/L ratios give. Narrow devices sit in their own model bins and their offsets are large in weak inversion. The replica devices are now 10 to 40 um² (stacks of two PMOS of L = 20 um, an NMOS diode and mirror of W = 2 um), the ratio is set by length alone, and the release falls 24.4 to 32.6 us after the edge at every corner and both supply ends on the schematic, 1 to 10 us after VT has come within 0.03 mV of its final value.
