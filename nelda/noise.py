@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from nelda import spice
-from nelda.model import (NODESETS, WHOLE, ModelError, block_body, check_running, command_setup, deck,
-                         force_input, set_temperature, single, write_csv)
+from nelda.model import (ModelError, block_body, check_running, command_setup, deck, force_input,
+                         set_temperature, single, whole_body, whole_name, write_csv)
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -24,20 +24,21 @@ RESISTOR_BIAS = 2e-6
 
 # one unit of R2 and R3, one unit of R1
 RESISTORS = {
-    "high": "xhigh high 0 0 sky130_fd_pr__res_high_po_1p41 l=30",
+    "high": "xhigh high 0 0 sky130_fd_pr__res_high_po_1p41 l=32.15",
     "generic": "xgeneric generic 0 sky130_fd_pr__res_generic_po w=2 l=195",
 }
 
 # groups of the block runs by block and instance name, None taking the rest of the block
-# The filter of nelda_sum (series resistor units, capacitors and bypass switch) is a group of its own, so
-# that mirrors and r3 keep only the mirror outputs and R3.
+# The trim string and tree, their inverters and the filter of nelda_sum (series resistor units, capacitors and
+# bypass switches) form one group from the tap to VCORE, so that mirrors and r3 keep only the mirror outputs
+# and R3's eight units and the one across the string.
 GROUPS = [
     ("ptat_gen", "xptat", r"xm1|xm2[a-z]|xr1_\d+"),
     ("ptat_bias", "xptat", None),
     ("ctat", "xctat", None),
     ("mirrors", "xsum", r"xm1[01].*"),
     ("r3", "xsum", r"xr3_\d+"),
-    ("filter", "xsum", r"xrf_\d+|xcf.*|xmbyp.*"),
+    ("filter", "xsum", r"xrf_\d+|xcf.*|xmbyp.*|xrt_\d+|xt\d_\d+|xtb\d[pn]"),
     ("buffer", "xamp", None),
     ("buffer", "xdiv", None),
     ("buffer", "xdecap", None),
@@ -288,7 +289,7 @@ def run_resistors(setup):
 def whole_deck(setup):
     control = [
         "op",
-        "wrdata whole_op.dat " + " ".join(f"v({net})" for net in NODESETS),
+        "wrdata whole_op.dat " + " ".join(f"v({net})" for net in setup.nets()),
         "alter vsup acmag=1",
         *CONTROL_NOISE,
         noise_line("v(vref)", "vsup"),
@@ -299,7 +300,7 @@ def whole_deck(setup):
         "write whole_noise.raw",
     ]
     return deck("nelda_ref output noise, transistors with the extracted core", setup.includes(True),
-                WHOLE, control)
+                whole_body(setup.nets()), control)
 
 
 def run_whole(setup):
@@ -307,7 +308,8 @@ def run_whole(setup):
     log = simulate(whole_deck(setup), folder, ["whole_op.dat", "whole_noise.raw", "whole_total.dat"])
     spice.check_temperatures(log, setup.temperature(), ANALYSES["whole"], "whole-circuit run", NoiseError)
     point = single(folder / "whole_op.dat")
-    check_running("whole circuit", point["v(xdut.xcore.xptat_sr1)"])
+    point["vr1"] = point[f"v({whole_name(setup.nets(), 'xptat.sr1')})"]
+    check_running("whole circuit", point["vr1"])
 
     vectors = read_raw(folder / "whole_noise.raw")
     freq, density = vectors["frequency"], vectors["onoise_spectrum"]
@@ -325,7 +327,7 @@ def run_whole(setup):
 # block runs
 
 def block_deck(setup, point, temp):
-    nodesets = {block: point[f"v({net})"] for net, block in NODESETS.items()}
+    nodesets = {block: point[f"v({net})"] for net, block in setup.nets().items()}
     control = [
         set_temperature(temp),
         "op",
@@ -384,7 +386,7 @@ def estimate(core, buffer, gain):
 
 def figures(ratios, point, block, freq, whole, whole_groups, total, groups):
     values = [(f"res_{name}_noise_ratio", ratio) for name, ratio in ratios.items()]
-    values.append(("core_vr1_mv", point["v(xdut.xcore.xptat_sr1)"] * 1e3))
+    values.append(("core_vr1_mv", point["vr1"] * 1e3))
     values.append(("block_vr1_mv", block["v(xptat.sr1)"] * 1e3))
 
     for name, spot in SPOTS.items():

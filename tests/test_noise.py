@@ -208,6 +208,12 @@ def test_device_totals_without_summary():
     ("m.xsum.xmbyp.msky130_fd_pr__pfet_01v8", "filter"),
     ("m.xsum.xmbypb.msky130_fd_pr__nfet_01v8", "filter"),
     ("m.xsum.xcf3.msky130_fd_pr__nfet_01v8", "filter"),
+    ("r.xsum.xrt_17.x0.rbody", "filter"),
+    ("r.xsum.xrt_63.x0.rhead", "filter"),
+    ("m.xsum.xt0_63.msky130_fd_pr__nfet_01v8", "filter"),
+    ("m.xsum.xt5_1.msky130_fd_pr__nfet_01v8", "filter"),
+    ("m.xsum.xtb5p.msky130_fd_pr__pfet_01v8", "filter"),
+    ("r.xsum.xr3_8.x0.rbody", "r3"),
     ("r.xsum.xr3f_1.x0.rbody", "bench"),
     ("m.xamp.xminp1.msky130_fd_pr__pfet_01v8", "buffer"),
     ("r.xdiv.xru4.x0.rbody", "buffer"),
@@ -251,7 +257,7 @@ def test_shares_in_percent_and_rms():
     groups["r3"] = white * 3
     groups["filter"] = white
     total = sum(groups.values())
-    point = {"v(xdut.xcore.xptat_sr1)": 0.068}
+    point = {"vr1": 0.068}
     block = {"v(xptat.sr1)": 0.068}
     values = dict(noise.figures({}, point, block, freq, total, {"core": total}, total, groups))
 
