@@ -121,7 +121,7 @@ def core_is_flat(netlist):
     """True when nelda_core is a flat extraction, False when it is the schematic of its blocks."""
     lines, inside = [], False
     for line in netlist.splitlines():
-        words = line.split()
+        words = line.lower().split()
         if words[:2] == [".subckt", "nelda_core"]:
             inside = True
         elif inside and words[:1] == [".ends"]:
@@ -130,7 +130,7 @@ def core_is_flat(netlist):
             lines.append(words)
     if not inside:
         raise ModelError("the netlist holds no nelda_core")
-    return not any(words and words[0].lower().startswith("x") and words[-1] == "nelda_ptat" for words in lines)
+    return not any(words and words[0].startswith("x") and words[-1] == "nelda_ptat" for words in lines)
 
 
 def whole_nets(flat):

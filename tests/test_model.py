@@ -286,6 +286,7 @@ def test_code_pins_decode_every_code():
 def test_core_kind_from_the_netlist():
     assert model.core_is_flat(SCHEMATIC_CORE) is False
     assert model.core_is_flat(FLAT_CORE) is True
+    assert model.core_is_flat(SCHEMATIC_CORE.upper()) is False
     with pytest.raises(model.ModelError, match="no nelda_core"):
         model.core_is_flat(CHAIN)
 
