@@ -287,3 +287,13 @@ Replica of minimum-width devices
 --------------------------------
 
 The first replica of R3's current used W = 0.42 um copies (L = 16 um PMOS, L = 4 um NMOS diode into an L = 12 um mirror). At tt the bypass opened 9.6 us after the edge, while the core was still 26 mV from its final value, because the delay node fell at 0.37 V/us, about 3.5 times faster than the W/L ratios give. Narrow devices sit in their own model bins and their offsets are large in weak inversion. The replica devices are now 10 to 40 um² (stacks of two PMOS of L = 20 um, an NMOS diode and mirror of W = 2 um), the ratio is set by length alone, and the release falls 24.4 to 32.6 us after the edge at every corner and both supply ends on the schematic, 1 to 10 us after VT has come within 0.03 mV of its final value.
+
+Model deck on the core's schematic
+----------------------------------
+
+The model's whole-circuit deck probed only the extraction's flat names, so ``signoff sim signoff/nelda_ref.toml model --schematic`` stopped with "no such vector xdut.xcore.xptat_sr1" while the core was being redrawn for the trim and could only be simulated as a schematic. The model and the noise estimate now read $SIGNOFF_NETLIST to tell which core they have and name its inner nets to match.
+
+R3 read as one series string
+----------------------------
+
+The model read R3 as the series string of its xr3 units. With the fine trim string across xr3_9 it would have missed the string and taken R3 about 2 % high, about 18 mV at VREF (found by reading the code against the new netlist, not run). R3 is now read as the network of the xr3 and xrt units from VR3 to VSS, and the reader fails on a loose end or a second network.
