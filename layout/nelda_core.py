@@ -3,39 +3,16 @@ import pathlib
 
 import gdstk
 
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET3_PIN = (70, 16)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-RPM = (86, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
+from kit import (DIFF, GATE_Y, HEAD, LI, LICON, MCON, MET1, MET2, MET2_PIN, MET3, MET3_PIN, MET4, NPC, NSDM, NWELL, POLY,
+                 PSDM, RING_WIDTH, RPM, SHEET, CUT, TAP, VIA1, VIA2, VIA3, Block, gate_capacitor, high_po_layers,
+                 mim, mos, place, resistor, ring, snap, strap, tap_strip, via1)
 
-# pitches and widths (um)
-GAP = 0.29
-ISLAND_GAP = 1.0
-GATE_Y = -0.55
 STUB_WIDTH = 0.23
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.3
 SPINE_PITCH = 0.7
 SPINE_WIDTH = 0.4
 PORT_PITCH = 0.9
-RING_WIDTH = 0.6
 MARGIN = 0.2
 
 # a tap strip runs above and below every row, because the latch-up rules (LU.2, LU.3) want every
@@ -44,237 +21,28 @@ RUNG_ROOM = 0.3
 
 PORTS = ["VDD", "VSS", "EN", "VCORE", "IBP", "VG", "VX"]
 
-# the output leaves at the bottom edge, next to the filter
+# the output leaves at the bottom edge next to the filter, and the code at the bottom edge below the tree
 BOTTOM_PORTS = ["VCORE"]
+TRIM = [f"TRIM{bit}" for bit in range(6)]
+
+# the mirror's source track is widened so that the far unit sees under 0.05 mV
+WIDE_TRACKS = {(0, "lower", "VDD"): 4.0}
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
+# resistor arrays
 
-
-class Row:
-    # a band of devices; source and drain pins leave upwards, gate pins downwards
-
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-        self.pins = []
-        self.taps = []
-        self.x = 0.0
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def cuts(self, layer, x0, y0, x1, y1, size, pitch):
-        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        left = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
-        bottom = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x = left + i * pitch
-                y = bottom + j * pitch
-                self.rect(layer, x, y, x + size, y + size)
-
-    def pin(self, net, x, y, direction):
-        self.pins.append((net, snap(x), snap(y), direction))
-
-
-# transistors
-
-def stripe_contact(row, x, w):
-    x = snap(x)
-    row.cuts(LICON, x - 0.085, 0.09, x + 0.085, w - 0.09, 0.17, 0.34)
-    row.rect(LI, x - 0.085, 0, x + 0.085, w)
-    row.cuts(MCON, x - 0.085, 0.09, x + 0.085, w - 0.09, 0.17, 0.36)
-    row.rect(MET1, x - 0.115, 0, x + 0.115, w)
-
-
-def gate_contacts(row, x0, x1):
-    count = min(4, max(1, int((x1 - x0 - 0.17) / 0.34 + 1e-6) + 1))
-    left = snap((x0 + x1) / 2 - ((count - 1) * 0.34 + 0.17) / 2)
-    for i in range(count):
-        x = left + i * 0.34
-        row.rect(LICON, x, GATE_Y - 0.085, x + 0.17, GATE_Y + 0.085)
-    return left, left + (count - 1) * 0.34 + 0.17
-
-
-def gate_pin(row, net, x):
-    x = snap(x)
-    row.rect(MCON, x - 0.085, GATE_Y - 0.085, x + 0.085, GATE_Y + 0.085)
-    row.rect(MET1, x - 0.16, GATE_Y - 0.15, x + 0.16, GATE_Y + 0.15)
-    row.pin(net, x, GATE_Y, "down")
-
-
-def gate_row(row, left, right):
-    row.rect(LI, left - 0.08, GATE_Y - 0.085, right + 0.08, GATE_Y + 0.085)
-    row.rect(NPC, left - 0.1, GATE_Y - 0.185, right + 0.1, GATE_Y + 0.185)
-
-
-def mos(row, kind, w, l, stripes, gates, pin_finger=None):
-    # stripes: source/drain nets left to right (None leaves a stripe of a stack uncontacted);
-    # gates: one net for a common gate bar, or one net per finger
-    fingers = len(stripes) - 1
-    pitch = l + GAP
-    x0 = row.x
-    width = fingers * pitch + GAP
-    row.rect(DIFF, x0, 0, x0 + width, w)
-    row.rect(NSDM if kind == "n" else PSDM, x0 - 0.125, -0.125, x0 + width + 0.125, w + 0.125)
-
-    for k, net in enumerate(stripes):
-        if net is not None:
-            x = x0 + GAP / 2 + k * pitch
-            stripe_contact(row, x, w)
-            row.pin(net, x, w, "up")
-
-    if isinstance(gates, str):
-        row.rect(POLY, x0 + 0.1, GATE_Y - 0.25, x0 + width - 0.1, GATE_Y + 0.25)
-        spans = []
-        for k in range(fingers):
-            gx = x0 + GAP + k * pitch
-            row.rect(POLY, gx, GATE_Y, gx + l, w + 0.15)
-            if l >= 0.27:
-                spans.append(gate_contacts(row, gx + 0.1, gx + l - 0.1))
-            else:
-                spans.append(gate_contacts(row, gx + l / 2 - 0.085, gx + l / 2 + 0.085))
-        gate_row(row, spans[0][0], spans[-1][1])
-        if pin_finger is None:
-            pin_finger = (fingers - 1) // 2
-        gate_pin(row, gates, x0 + GAP + pin_finger * pitch + l / 2)
-    else:
-        for k, net in enumerate(gates):
-            gx = x0 + GAP + k * pitch
-            row.rect(POLY, gx, GATE_Y - 0.25, gx + l, w + 0.15)
-            gate_row(row, *gate_contacts(row, gx + 0.1, gx + l - 0.1))
-            gate_pin(row, net, gx + l / 2)
-
-    row.x = x0 + width + ISLAND_GAP
-    return x0, x0 + width
-
-
-def gate_bank(row, net, fingers, pitch):
-    # two islands of w = 20 gates, one over the other, with a tap strip between them; the lower
-    # island's stripes run up into the upper one's, and a met2 drop joins the two gate pins
-    lower = Row("lower")
-    mos(lower, "n", 20, 20, ["VSS"] * (fingers + 1), net)
-    upper = Row("upper")
-    mos(upper, "n", 20, 20, ["VSS"] * (fingers + 1), net)
-    x0 = row.x
-    for island, y in [(lower, 0), (upper, pitch)]:
-        for polygon in island.cell.polygons:
-            row.cell.add(polygon.copy().translate(x0, y))
-    for name, x, y, direction in upper.pins:
-        if direction == "up":
-            row.pin(name, x0 + x, y + pitch, direction)
-    for name, x, y, direction in lower.pins:
-        if direction == "down":
-            row.pin(name, x0 + x, y, direction)
-            via1(row, x0 + x, GATE_Y)
-            via1(row, x0 + x, GATE_Y + pitch)
-            row.rect(MET2, x0 + x - 0.16, GATE_Y, x0 + x + 0.16, GATE_Y + pitch)
-        else:
-            row.rect(MET1, x0 + x - 0.115, 20, x0 + x + 0.115, pitch)
-    width = fingers * 20.29 + GAP
-    for y in (20.5, pitch + 20.5):
-        tap_strip(row, "p", x0, y, x0 + width, y + 0.5)
-    row.x = x0 + width + ISLAND_GAP
-    return x0, x0 + width
-
-
-def gate_block(net, fingers, tiers, pitch):
-    # tiers of w = 20 gates between tap strips; the sources run up through the strips, which are
-    # tied to vss at the right, and a met2 drop on the first finger joins the gates
-    block = Row("block")
-    for tier in range(tiers):
-        island = Row("island")
-        mos(island, "n", 20, 20, ["VSS"] * (fingers + 1), net, pin_finger=0)
-        y = tier * pitch
-        for polygon in island.cell.polygons:
-            block.cell.add(polygon.copy().translate(0, y))
-        for name, x, pin_y, direction in island.pins:
-            if direction == "down":
-                via1(block, x, GATE_Y + y)
-                block.gate_x = x
-            else:
-                block.rect(MET1, x - 0.115, y + 20, x + 0.115, y + 21)
-        tap_strip(block, "p", 0, y + 20.5, island.x - ISLAND_GAP, y + 21)
-    width = island.x - ISLAND_GAP
-    tap_strip(block, "p", 0, -1.5, width, -1.0)
-    block.rect(MET2, block.gate_x - 0.16, GATE_Y, block.gate_x + 0.16, GATE_Y + (tiers - 1) * pitch)
-    block.straps = [tier * pitch + 20.75 for tier in range(tiers)] + [-1.25]
-    block.width = width
-    block.net = net
-    return block
-
-
-def place(row, kind, table):
-    for instances, w, l, stripes, gates in table:
-        mos(row, kind, w, l, stripes, gates)
-
-
-# poly resistors
-
-HEAD = {"high": 2.08, "generic": 2.15}
-
-
-def resistor_head(row, kind, x0, edge, width, sign):
-    # contact head at one end; edge is the end of the poly, sign points into the body
-    def band(a, b):
-        return min(edge + sign * a, edge + sign * b), max(edge + sign * a, edge + sign * b)
-
-    if kind == "high":
-        low, high = band(0.08, 2.08)
-        for sx in [x0 + 0.255, x0 + width - 0.445] if width > 1 else [x0 + width / 2 - 0.095]:
-            row.rect(LICON, sx, low, sx + 0.19, high)
-        low, high = band(0, 2.16)
-        row.rect(LI, x0, low, x0 + width, high)
-        low, high = band(0.03, 2.135)
-    else:
-        low, high = band(0.08, 0.25)
-        row.cuts(LICON, x0 + 0.1, low, x0 + width - 0.1, high, 0.17, 0.34)
-        row.rect(LI, x0, low, x0 + width, high)
-        low, high = band(0.08, 2.065)
-        row.rect(LI, x0 + 0.08, low, x0 + width - 0.08, high)
-        low, high = band(-0.02, 0.35)
-        row.rect(NPC, x0 + 0.135, low, x0 + width - 0.135, high)
-        low, high = band(0.02, 2.125)
-    row.cuts(MCON, x0 + 0.06, low + 0.03, x0 + width - 0.06, high - 0.03, 0.17, 0.36)
-    row.rect(MET1, x0 + 0.05, low, x0 + width - 0.05, high)
-    return (low + high) / 2
-
-
-def resistor(row, kind, x0, width, length):
-    total = length + 2 * HEAD[kind]
-    row.rect(POLY, x0, 0, x0 + width, total)
-    row.rect(POLYRES, x0, HEAD[kind], x0 + width, HEAD[kind] + length)
-    bottom = resistor_head(row, kind, x0, 0, width, 1)
-    top = resistor_head(row, kind, x0, total, width, -1)
-    return bottom, top, total
-
-
-def via1(row, x, y):
-    x, y = snap(x), snap(y)
-    row.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    row.rect(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    row.rect(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
-def strap(row, layer, x0, x1, y, width=0.4):
-    row.rect(layer, min(x0, x1) - 0.2, y - width / 2, max(x0, x1) + 0.2, y + width / 2)
-
-
-def series_chain(row, units, total, first, last, style):
+def series_chain(row, units, total, first, last, style, taps=None):
     # units: (x centre, bottom head y, top head y), joined at alternate ends.
     # adjacent: met1 straps on the heads, for neighbours only.
     # raised: met1 straps 0.8 um past the heads, so that a strap can pass a unit of another chain.
-    # bridge: met2 straps on the heads, and the chain ends leave through met2 past the raised straps.
+    # bridge: met2 straps on the heads, and the chain ends and taps leave through met2 past the raised straps.
     for i in range(len(units) - 1):
         at_top = i % 2 == 0
         (xa, ba, ta), (xb, bb, tb) = units[i], units[i + 1]
         y = ta if at_top else ba
         if style == "bridge":
-            via1(row, xa, y)
-            via1(row, xb, y)
+            via1(row, xa, y, 2)
+            via1(row, xb, y, 2)
             strap(row, MET2, xa, xb, y)
         elif style == "raised":
             outer = total + 0.8 if at_top else -0.8
@@ -287,7 +55,7 @@ def series_chain(row, units, total, first, last, style):
     def chain_end(x, y, net, direction):
         if style == "bridge":
             outer = total + 2.2 if direction == "up" else -2.2
-            via1(row, x, y)
+            via1(row, x, y, 2)
             row.rect(MET2, x - 0.16, min(y, outer), x + 0.16, max(y, outer))
             via1(row, x, outer)
             y = outer
@@ -300,6 +68,10 @@ def series_chain(row, units, total, first, last, style):
         chain_end(x, top, last, "up")
     else:
         chain_end(x, bottom, last, "down")
+    for i, net in (taps or {}).items():
+        x, bottom, top = units[i + 1]
+        at_top = i % 2 == 0
+        chain_end(x, top if at_top else bottom, net, "up" if at_top else "down")
 
 
 def resistor_array(row, kind, width, length, gap, order, chains):
@@ -314,74 +86,28 @@ def resistor_array(row, kind, width, length, gap, order, chains):
             row.pin("VSS", x + width / 2, top, "up")
         else:
             units[name].append((x + width / 2, bottom, top))
-    for name, (first, last, style) in chains.items():
-        series_chain(row, units[name], total, first, last, style)
+    for name, (first, last, style, *taps) in chains.items():
+        series_chain(row, units[name], total, first, last, style, *taps)
 
     x1 = x0 + len(order) * (width + gap) - gap
-    row.rect(RPM, x0 - 0.2, -0.2, x1 + 0.2, total + 0.2)
-    row.rect(PSDM, x0 - 0.11, -0.11, x1 + 0.11, total + 0.11)
-    row.rect(NPC, x0 - 0.095, -0.095, x1 + 0.095, total + 0.095)
+    high_po_layers(row, x0, 0, x1, total)
     row.x = x1 + 1.5
-
-
-def mim(row, x0, y0, size, top_net, bottom_net):
-    # met4 top plate leaves to the left at mid-height; the bottom plate is contacted at the right
-    # and led back under the capacitor in met4, so both reach their spines at the left
-    row.rect(CAPM, x0, y0, x0 + size, y0 + size)
-    row.rect(MET3, x0 - 0.2, y0 - 0.2, x0 + size + 1.84, y0 + size + 0.2)
-    row.cuts(VIA3, x0 + 0.3, y0 + 0.3, x0 + size - 0.3, y0 + size - 0.3, 0.2, 1.0)
-    row.rect(MET4, x0 + 0.195, y0 + 0.195, x0 + size - 0.195, y0 + size - 0.195)
-    row.rect(MET4, x0 - 1.0, y0 + size / 2 - 1.0, x0 + 1.0, y0 + size / 2 + 1.0)
-    row.taps.append((top_net, x0 - 1.0, y0 + size / 2))
-
-    row.cuts(VIA3, x0 + size + 1.2, y0 + 0.3, x0 + size + 1.6, y0 + size - 0.3, 0.2, 0.4)
-    row.rect(MET4, x0 + size + 1.16, y0 - 3.4, x0 + size + 1.64, y0 + size - 0.1)
-    row.rect(MET4, x0 - 1.0, y0 - 3.4, x0 + size + 1.64, y0 - 2.6)
-    row.taps.append((bottom_net, x0 - 1.0, y0 - 3.0))
-
-
-# guard rings and tap strips
-
-def tap_strip(cell, kind, x0, y0, x1, y1, metal=True):
-    cell.rect(TAP, x0, y0, x1, y1)
-    cell.rect(LI, x0, y0, x1, y1)
-    cell.rect(PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    cell.cuts(LICON, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.6)
-    if metal:
-        cell.rect(MET1, x0, y0, x1, y1)
-        cell.cuts(MCON, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.6)
-
-
-def ring(cell, kind, x0, y0, x1, y1):
-    tap_strip(cell, kind, x0, y0, x1, y0 + RING_WIDTH)
-    tap_strip(cell, kind, x0, y1 - RING_WIDTH, x1, y1)
-    tap_strip(cell, kind, x0, y0 + RING_WIDTH, x0 + RING_WIDTH, y1 - RING_WIDTH)
-    tap_strip(cell, kind, x1 - RING_WIDTH, y0 + RING_WIDTH, x1, y1 - RING_WIDTH)
-    if kind == "n":
-        cell.rect(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
 
 # rows, top to bottom
 
-# seven units (six whole, two halves) at 3.08 uA, the ptat current at ff_hot
-MIRROR_CURRENT = 7 * 3.08e-6
+# the ptat current of a whole unit at ff_hot
+UNIT_CURRENT = 3.08e-6
 
-# pmos mirror: a finger pair around each unit drain, the half units xm5 and xm8 at the ends
-MIRROR_UNITS = [
-    ("xm11a", "D11", "VCP"),
-    ("xm3", "D3", "VBP"),
-    ("xm9", "D9", "VCP"),
-    ("xm10", "D10", "VBP"),
-    ("xm4", "D4", "VBP"),
-    ("xm11b", "D11", "VCP"),
+# pmos mirror: fingers of w = 10 in pairs that share a source stripe, so that each unit's two fingers
+# sit mirrored about the middle; the half units xm5 and xm8 take the two middle fingers
+MIRROR_FINGERS = [
+    ("xm11a", "D11", "VCP"), ("xm3", "D3", "VBP"), ("xm9", "D9", "VCP"), ("xm10", "D10", "VBP"),
+    ("xm4", "D4", "VBP"), ("xm11b", "D11", "VCP"), ("xm5", "D5", "VBP"),
+    ("xm8", "D8", "VCP"), ("xm11b", "D11", "VCP"), ("xm4", "D4", "VBP"), ("xm10", "D10", "VBP"),
+    ("xm9", "D9", "VCP"), ("xm3", "D3", "VBP"), ("xm11a", "D11", "VCP"),
 ]
-mirror_stripes = ["D5", "VDD"]
-mirror_gates = ["VBP"]
-for instance, drain, gate in MIRROR_UNITS:
-    mirror_stripes += [drain, "VDD"]
-    mirror_gates += [gate, gate]
-mirror_stripes.append("D8")
-mirror_gates.append("VCP")
+MIRROR_ISLAND_GAP = 0.4
 
 MIRROR_ROW = [
     ("xmp1", 1, 8, ["VDD", "ND"], "VBP"),
@@ -389,11 +115,17 @@ MIRROR_ROW = [
     ("xmnp", 10, 8, ["VDD", "VNC"], "VBP"),
 ]
 
-MIRROR_ARRAY = [
-    ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
-    ("xm5, units, xm8", 10, 8, mirror_stripes, mirror_gates),
-    ("dummy", 10, 8, ["VDD", "VDD"], ["VDD"]),
-]
+
+def mirror_array(row):
+    mos(row, "p", 10, 8, ["VDD", "VDD"], ["VDD"], gap=MIRROR_ISLAND_GAP)
+    left = row.x
+    for k in range(0, len(MIRROR_FINGERS), 2):
+        (_, drain_a, gate_a), (_, drain_b, gate_b) = MIRROR_FINGERS[k:k + 2]
+        mos(row, "p", 10, 8, [drain_a, "VDD", drain_b], [gate_a, gate_b], gap=MIRROR_ISLAND_GAP)
+    right = row.x - MIRROR_ISLAND_GAP
+    mos(row, "p", 10, 8, ["VDD", "VDD"], ["VDD"], gap=MIRROR_ISLAND_GAP)
+    return left, right
+
 
 PMOS_ROW = [
     ("xm3c", 10, 1, ["D3", "VBP", "D3"], "VBPC"),
@@ -413,6 +145,8 @@ PMOS_ROW = [
     ("xptat.xoffp xoffc", 0.42, 0.15, ["VBP", "VDD", "VBPC"], "EN"),
     ("xctat.xoffp", 0.42, 0.15, ["VDD", "VCP"], "EN"),
     ("xmnl1 to xmnl4", 0.42, 20, ["VDD", None, None, None, "VNC"], ["xptat.ENB", "VSS", "VSS", "VSS"]),
+    ("xtp1 xtp2", 0.5, 20, ["VDD", None, "TD"], "VBP"),
+    ("xtc1 xtc2", 1, 20, ["VDD", None, "TD"], "VCP"),
     ("xls1", 0.42, 8, ["SN", "VDD"], "VBP"),
     ("xlip", 0.42, 1, ["SK", "VDD"], "SN"),
     ("xlka", 4, 1, ["VDD", "NKA"], "VBP"),
@@ -420,16 +154,18 @@ PMOS_ROW = [
     ("xbe", 0.42, 0.15, ["VDD", "BD"], "EN"),
     ("xbk", 0.42, 0.15, ["BD", "VDD"], "SK"),
     ("xb1p xb2p", 0.42, 1, ["BDB", "VDD", "BYP"], ["BD", "BDB"]),
+    ("xb3p", 0.42, 0.15, ["BYPB", "VDD"], "BYP"),
 ]
 
 # m1 and the eight m2 units as a 3 x 3 array over three rows, m1 in the centre
 M2 = ["SR1", "D2", "SR1", "D2", "SR1"]
 M1 = ["VSS", "VBN", "VSS", "VBN", "VSS"]
+M_DUMMY = ("dummy", 10, 2, ["VSS", "VSS"], "VSS")
 
 M_ARRAY = [
-    [("xm2a", 10, 2, M2, "VBN"), ("xm2b", 10, 2, M2, "VBN"), ("xm2c", 10, 2, M2, "VBN")],
-    [("xm2d", 10, 2, M2, "VBN"), ("xm1", 10, 2, M1, "VBN"), ("xm2e", 10, 2, M2, "VBN")],
-    [("xm2f", 10, 2, M2, "VBN"), ("xm2g", 10, 2, M2, "VBN"), ("xm2h", 10, 2, M2, "VBN")],
+    [M_DUMMY, ("xm2a", 10, 2, M2, "VBN"), ("xm2b", 10, 2, M2, "VBN"), ("xm2c", 10, 2, M2, "VBN"), M_DUMMY],
+    [M_DUMMY, ("xm2d", 10, 2, M2, "VBN"), ("xm1", 10, 2, M1, "VBN"), ("xm2e", 10, 2, M2, "VBN"), M_DUMMY],
+    [M_DUMMY, ("xm2f", 10, 2, M2, "VBN"), ("xm2g", 10, 2, M2, "VBN"), ("xm2h", 10, 2, M2, "VBN"), M_DUMMY],
 ]
 
 NMOS_TOP_ROW = [
@@ -447,7 +183,8 @@ NMOS_MIDDLE_ROW = [
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
-    ("xbd", 0.42, 4, ["BD", "VSS"], "VBN"),
+    ("xtd", 2, 8, ["TD", "VSS"], "TD"),
+    ("xbd", 2, 16, ["BD", "VSS"], "TD"),
 ]
 
 NMOS_BOTTOM_ROW = [
@@ -459,22 +196,218 @@ NMOS_BOTTOM_ROW = [
     ("xoffn", 0.42, 0.15, ["VSS", "VBN"], "xptat.ENB"),
     ("xoffa", 0.42, 0.15, ["VSS", "NA"], "xctat.ENB"),
     ("xb1n xb2n", 0.42, 1, ["BDB", "VSS", "BYP"], ["BD", "BDB"]),
-    ("xbc", 4, 6, ["VSS", "VSS"], "BD"),
+    ("xb3n", 0.42, 0.15, ["BYPB", "VSS"], "BYP"),
+    ("xbc", 9, 12, ["VSS", "VSS"], "BD"),
 ]
+
+
+# trim string and tree
+
+STRING_PITCH = 2.01
+STRING_Y = 4.9
+LEVEL_Y = [1.02 + k * TRACK_PITCH for k in range(6)]
+JOG_Y = 4.3
+BITS = 6
+
+
+def gate_track_y(net):
+    bit, complement = int(net[-1]), net.startswith("TRIMB")
+    return GATE_Y - 0.55 - (2 * bit + (0 if complement else 1)) * TRACK_PITCH
+
+
+def tap_net(k):
+    return "VR3" if k == 63 else f"S{k}"
+
+
+def trim_tree():
+    # the 63 string units sit over 63 places; switch pair k of level l takes place (2k + 1) 2^l - 1, so
+    # that each level's nets never overlap and share one met2 track above the switches
+    tree = Block("tree")
+    centre = lambda place: place * STRING_PITCH + 0.705
+
+    # string: serpentine, so that every tap reaches the gap left of its unit at the bottom
+    units = []
+    for k in range(63):
+        x = k * STRING_PITCH
+        bottom, top, total = resistor(tree, "high", x, 1.41, 1.3)
+        units.append((x + 0.705, STRING_Y + bottom, STRING_Y + top))
+    for polygon in [p for p in tree.cell.polygons]:
+        polygon.translate(0, STRING_Y)
+    string_top = STRING_Y + total
+    high_po_layers(tree, 0, STRING_Y, 62 * STRING_PITCH + 1.41, string_top)
+    for k in range(1, 63):
+        (xa, ba, ta), (xb, bb, tb) = units[k - 1], units[k]
+        y = ta if k % 2 == 0 else ba
+        tree.rect(MET1, xa - 0.3, y - 0.25, xb + 0.3, y + 0.25)
+    tap_x = [k * STRING_PITCH - 0.3 for k in range(64)]
+    for k in range(64):
+        x = tap_x[k]
+        if k == 0:
+            y = units[0][2]
+            tree.rect(MET1, x - 0.1, y - 0.25, units[0][0], y + 0.25)
+        elif k == 63:
+            y = units[62][1]
+            tree.rect(MET1, units[62][0], y - 0.25, x + 0.1, y + 0.25)
+            tree.rect(MET1, x - 0.1, JOG_Y - 0.1, x + 0.1, string_top)
+            tree.pin("VR3", x, string_top, "up")
+            continue
+        else:
+            y = units[k][2] if k % 2 == 0 else units[k][1]
+        tree.rect(MET1, x - 0.1, JOG_Y - 0.1, x + 0.1, y)
+    tree.pin("S0", units[0][0], units[0][2], "up")
+
+    # switches
+    string_pins = list(tree.pins)
+    stripes = {}
+    for level in range(BITS):
+        for k in range(64 >> (level + 1)):
+            place = (2 * k + 1) * (1 << level) - 1
+            tree.x = centre(place) - 0.585
+            low = tap_net(2 * k) if level == 0 else f"N{level}_{2 * k}"
+            high = tap_net(2 * k + 1) if level == 0 else f"N{level}_{2 * k + 1}"
+            out = "VT" if level == BITS - 1 else f"N{level + 1}_{k}"
+            mos(tree, "n", 0.42, 0.15, [low, out, high], [f"TRIMB{level}", f"TRIM{level}"])
+            stripes[place] = (level, low, out, high)
+    tree.pins = string_pins + [pin for pin in tree.pins if pin[3] == "down"]
+
+    # level tracks: a switch's inputs and output rise to the track of their net's level
+    ends = {}
+    for place, (level, low, out, high) in stripes.items():
+        c = centre(place)
+        for x, net in ((c - 0.44, low), (c, out), (c + 0.44, high)):
+            if level == 0 and net != out:
+                tap = tap_x[2 * (place // 2) + (net == high)]
+                tree.rect(MET1, x - 0.115, 0.42, x + 0.115, JOG_Y + 0.1)
+                tree.rect(MET1, min(x, tap) - 0.115, JOG_Y - 0.1, max(x, tap) + 0.115, JOG_Y + 0.1)
+                continue
+            track = BITS - 1 if net == "VT" else int(net[1]) - 1
+            y = LEVEL_Y[track]
+            tree.rect(MET1, x - 0.115, 0.42, x + 0.115, y + 0.16)
+            via1(tree, x, y)
+            ends.setdefault(net, []).append(x)
+    right = 63 * STRING_PITCH + 0.6
+    ends["VT"].append(right)
+    for net, xs in ends.items():
+        y = LEVEL_Y[BITS - 1 if net == "VT" else int(net[1]) - 1]
+        tree.rect(MET2, min(xs) - 0.16, y - 0.15, max(xs) + 0.16, y + 0.15)
+    via1(tree, right, LEVEL_Y[-1])
+    tree.rect(MET1, right - 0.115, LEVEL_Y[-1], right + 0.115, string_top)
+    tree.pin("VT", right, string_top, "up")
+
+    # gate tracks; the top two bits drive so few gates that each gate's piece of its track joins the
+    # rest through met3, to keep the met2 antenna ratio
+    gates, hops = {}, {}
+    for net, x, y, direction in [pin for pin in tree.pins if pin[3] == "down"]:
+        gates.setdefault(net, []).append(x)
+        if net in ("TRIM4", "TRIM5"):
+            hops.setdefault(net, []).append(x)
+        track = gate_track_y(net)
+        tree.rect(MET1, x - 0.115, track, x + 0.115, y)
+        via1(tree, x, track)
+    tree.pins = [pin for pin in tree.pins if pin[3] == "up"]
+
+    # complements of the code: the pmos of every inverter in one n-well at the left, the nmos beside it
+    inverter = Block("inverters")
+    inverter.x = 0
+    for bit in range(BITS):
+        mos(inverter, "p", 0.42, 0.15, ["VDD", f"TRIMB{bit}"], f"TRIM{bit}", gap=0.3)
+    pmos_right = inverter.x - 0.3
+    inverter.x = pmos_right + 1.0
+    for bit in range(BITS):
+        mos(inverter, "n", 0.42, 0.15, [f"TRIMB{bit}", "VSS"], f"TRIM{bit}", gap=0.3)
+    width = inverter.x - 0.3
+    drops = -0.6 - TRACK_PITCH * 0.5
+    origin = drops - BITS * TRACK_PITCH - width
+    tree.paste(inverter, origin, 0)
+    tree.rect(NWELL, origin - 0.9, -1.0, origin + pmos_right + 0.18, 1.5)
+    tap_strip(tree, "n", origin - 0.6, -0.6, origin - 0.3, 1.1)
+    via1(tree, origin - 0.45, 0.9)
+
+    # inverter tracks above the devices: vdd, vss, then one per complement
+    supply_y = {"VDD": 1.02, "VSS": 1.48}
+    for bit in range(BITS):
+        supply_y[f"TRIMB{bit}"] = 1.94 + bit * TRACK_PITCH
+    spans = {"VDD": [origin - 0.45]}
+    ends = {}
+    for net, x, y, direction in inverter.pins:
+        x += origin
+        if direction == "up":
+            track = supply_y[net]
+            tree.rect(MET1, x - 0.115, y, x + 0.115, track + 0.16)
+            via1(tree, x, track)
+            spans.setdefault(net, []).append(x)
+        else:
+            track = gate_track_y(net)
+            tree.rect(MET1, x - 0.115, track, x + 0.115, y)
+            via1(tree, x, track)
+            gates[net].append(x)
+            if net in hops:
+                ends[net] = max(ends.get(net, x), x)
+    for bit in range(BITS):
+        x = drops - bit * TRACK_PITCH
+        net = f"TRIMB{bit}"
+        spans[net].append(x)
+        via1(tree, x, supply_y[net])
+        tree.rect(MET1, x - 0.115, gate_track_y(net), x + 0.115, supply_y[net])
+        via1(tree, x, gate_track_y(net))
+        gates[net].append(x)
+
+    # vdd and vss rise at the far left; the code leaves at the bottom right
+    bottom = gate_track_y("TRIM5") - 0.5
+    for k, net in enumerate(("VDD", "VSS")):
+        x = origin - 1.4 - k * 0.5
+        spans[net].append(x)
+        via1(tree, x, supply_y[net])
+        tree.rect(MET1, x - 0.115, supply_y[net], x + 0.115, string_top)
+        tree.pin(net, x, string_top, "up")
+    tree.code = []
+    for bit in range(BITS):
+        net = f"TRIM{bit}"
+        x = right + 1.0 + bit * 0.6
+        y = gate_track_y(net)
+        gates[net].append(x)
+        via1(tree, x, y)
+        tree.rect(MET1, x - 0.115, bottom, x + 0.115, y)
+        tree.code.append((net, x, bottom))
+
+    for net, xs in spans.items():
+        y = supply_y[net]
+        tree.rect(MET2, min(xs) - 0.16, y - 0.15, max(xs) + 0.16, y + 0.15)
+    for net, xs in gates.items():
+        y = gate_track_y(net)
+        cuts = sorted([c for x in hops.get(net, []) for c in (x - 0.8, x + 0.8)]
+                      + ([ends[net] + 0.8] if net in ends else []))
+        edges = [min(xs) - 0.16] + [e for c in cuts for e in (c - 0.2, c + 0.2)] + [max(xs) + 0.16]
+        for start, stop in zip(edges[::2], edges[1::2]):
+            tree.rect(MET2, start, y - 0.15, stop, y + 0.15)
+        for c in cuts:
+            tree.rect(MET3, c - 0.6, y - 0.165, c + 0.6, y + 0.165)
+            for cut in (c - 0.4, c + 0.4):
+                tree.rect(VIA2, cut - 0.1, y - 0.1, cut + 0.1, y + 0.1)
+                tree.rect(MET2, cut - 0.185, y - 0.14, cut + 0.185, y + 0.14)
+
+    shift = -min(p.bounding_box()[0][0] for p in tree.cell.polygons)
+    for polygon in tree.cell.polygons:
+        polygon.translate(shift, 0)
+    tree.pins = [(net, x + shift, y, direction) for net, x, y, direction in tree.pins]
+    tree.code = [(net, x + shift, y) for net, x, y in tree.code]
+    return tree
+
 
 # the spines run over the left ends of the rows, so the matched arrays start to the right of them
 matched = []
-mirror = Row("mirror")
+mirror = Block("mirror")
 place(mirror, "p", MIRROR_ROW)
+mirror.x = max(mirror.x, 32.0)
 matched.append((mirror, mirror.x))
-place(mirror, "p", MIRROR_ARRAY)
-pmos = Row("pmos")
+mirror_span = mirror_array(mirror)
+pmos = Block("pmos")
 place(pmos, "p", PMOS_ROW)
-nmos_top = Row("nmos_top")
+nmos_top = Block("nmos_top")
 place(nmos_top, "n", NMOS_TOP_ROW)
-nmos_middle = Row("nmos_middle")
+nmos_middle = Block("nmos_middle")
 place(nmos_middle, "n", NMOS_MIDDLE_ROW)
-nmos_bottom = Row("nmos_bottom")
+nmos_bottom = Block("nmos_bottom")
 place(nmos_bottom, "n", NMOS_BOTTOM_ROW)
 array_x = max(row.x for row in (nmos_top, nmos_middle, nmos_bottom))
 for row, table in zip((nmos_top, nmos_middle, nmos_bottom), M_ARRAY):
@@ -482,39 +415,47 @@ for row, table in zip((nmos_top, nmos_middle, nmos_bottom), M_ARRAY):
     matched.append((row, array_x))
     place(row, "n", table)
 
-# r2 and r3 on one unit, r3 spread so that both centroids fall within 0.1 place of the middle;
-# rb and r7 side by side
-resistors = Row("resistors")
+# r2 and r3 on one unit with both centroids at the middle; rb and r7 side by side
+resistors = Block("resistors")
 order = ["dummy"] + ["rb"] * 24 + ["r7"] * 13 + ["dummy"]
 resistor_array(resistors, "high", 0.35, 6.75, 0.6, order,
                {"rb": ("CBD", "VBPC", "adjacent"), "r7": ("S7", "VSS", "adjacent")})
-R3_PLACES = [2, 6, 11, 15, 19, 24, 28, 33, 37]
-order = ["dummy"] + ["r3" if k in R3_PLACES else "r2" for k in range(40)] + ["dummy"]
+R3_PLACES = [2, 6, 10, 14, 18, 23, 27, 31, 35]
+order = ["dummy"] + ["r3" if k in R3_PLACES else "r2" for k in range(38)] + ["dummy"]
 matched.append((resistors, resistors.x - 0.2))
-resistor_array(resistors, "high", 1.41, 30, 0.6, order,
-               {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge")})
+resistor_array(resistors, "high", 1.41, 32.15, 0.6, order,
+               {"r2": ("VX", "VSS", "raised"), "r3": ("VR3", "VSS", "bridge", {0: "S0"})})
 
 blocks = []
 
 # ctat compensation: xccn1 to xccn15 in a block beside the m1/m2 array, xcc over them
-ctat_block = gate_block("NA", 5, 3, 21.9)
+ctat_block = gate_capacitor("ctat", "NA", 5, 3, 21.9)
 mim(ctat_block, ctat_block.gate_x + 3.0, 8.0, 50, "NA", "VSS")
 blocks.append(ctat_block)
 
-# output filter: rf, the bypass switch, then xcf1 to xcf8 under xcfm
-filt = Row("filter")
+# output filter: rf, the bypass switch beside its dummy, then xcf1 to xcf8 under xcfm
+filt = Block("filter")
 resistor_array(filt, "high", 0.35, 50, 0.6, ["dummy"] + ["rf"] * 60 + ["dummy"],
-               {"rf": ("VR3", "VCORE", "adjacent")})
-mos(filt, "n", 1, 0.15, ["VR3", "VCORE"], "BYP")
-left, right = gate_bank(filt, "VCORE", 4, 22.5)
-mim(filt, (left + right) / 2 - 25, -3, 50, "VCORE", "VSS")
-rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors, filt]
+               {"rf": ("VT", "VCORE", "adjacent")})
+mos(filt, "n", 1, 0.15, ["VT", "VCORE"], "BYP", gap=0.4)
+mos(filt, "n", 0.5, 0.15, ["VCORE", "VCORE"], "BYPB")
+cf = gate_capacitor("cf", "VCORE", 4, 2, 22.5, bottom_strip=False)
+cf_x = filt.x
+filt.paste(cf, cf_x, 0)
+filt.pin("VCORE", cf_x + cf.gate_x, GATE_Y, "down")
+filt.pin("VSS", cf_x + cf.width - 0.145, 22.5 + 20.75, "up")
+mim(filt, cf_x + cf.width / 2 - 25, -3, 50, "VCORE", "VSS")
+filt.x = cf_x + cf.width + 1.0
+
+tree = trim_tree()
+
+rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors, filt, tree]
 ARRAY_ROWS = [nmos_top, nmos_middle, nmos_bottom]
-REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom, resistors, filt])]
+REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom, resistors, filt, tree])]
 
 # r1: six generic poly units in a column of their own, beside the rows; the dummies are bare
 # poly, so that they make no device
-r1 = Row("r1")
+r1 = Block("r1")
 r1_units = []
 for k in range(8):
     if k in (0, 7):
@@ -535,10 +476,17 @@ R1_WIDTH = 7 * 2.5 + 2
 # antenna jumps: the gate of xoffa would see the whole xctat.ENB spine, and the l = 0.15 gates of xbk
 # and xlkb the whole of their met2 track, so those pieces reach the rest of their net one metal higher,
 # after the drains that discharge them are joined
-SPINE_JUMPS = ["xctat.ENB"]
+SPINE_JUMPS = ["xctat.ENB", "BYPB"]
 TRACK_JUMPS = [(2, "upper", "SK")]
 
 DEVICE_LAYERS = {NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, NSDM, PSDM, NPC, RPM}
+
+
+def mirror_current(rows_x, x, left, right):
+    # a source stripe inside the mirror feeds two fingers of half a unit each; the end stripes feed dummies
+    if left + rows_x + 1.0 < x < right + rows_x - 1.0:
+        return UNIT_CURRENT
+    return 0.0
 
 
 def device_extent(row):
@@ -552,7 +500,7 @@ def unique(nets):
 
 
 def build(path):
-    top = Row("nelda_core")
+    top = Block("nelda_core")
     count = len(rows)
 
     # channel contents
@@ -585,13 +533,17 @@ def build(path):
                 y -= TRACK_PITCH
                 tracks[(i, "upper", net)] = y
             for index, side in ring_sides[i]:
-                y -= 0.6
+                y -= 1.0
                 ring_y[(index, side)] = y - RING_WIDTH / 2
                 y -= RING_WIDTH
             y -= 0.4 + padding[i]
             for net in lower[i]:
-                y -= TRACK_PITCH
+                # a wide track keeps the wide-metal space (0.28) to its neighbours
+                extra = WIDE_TRACKS.get((i, "lower", net), TRACK_WIDTH) - TRACK_WIDTH
+                extra += 0.3 if extra else 0
+                y -= TRACK_PITCH + extra / 2
                 tracks[(i, "lower", net)] = y
+                y -= extra / 2
             y -= MARGIN + RUNG_ROOM
             if i < count:
                 x0, y0, x1, y1 = device_extent(rows[i])
@@ -700,13 +652,22 @@ def build(path):
             for via in (cut - 0.9, cut):
                 top.rect(VIA2, via - 0.1, y - 0.1, via + 0.1, y + 0.1)
             low = cut - 0.2
-        top.rect(MET2, low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
+        width = WIDE_TRACKS.get(key, TRACK_WIDTH)
+        top.rect(MET2, low - 0.25, y - width / 2, high + 0.25, y + width / 2)
 
+    # two vias on a stub wherever no other stub of the channel comes within a micron
+    neighbours = {}
+    for net, x, y, channel, group in pins:
+        neighbours.setdefault(channel, []).append(x)
     for net, x, y, channel, group in pins:
         track = tracks[(channel, group, net)]
         top.rect(MET1, x - STUB_WIDTH / 2, min(y, track), x + STUB_WIDTH / 2, max(y, track))
-        top.rect(VIA1, x - 0.075, track - 0.075, x + 0.075, track + 0.075)
-        top.rect(MET1, x - 0.16, track - 0.16, x + 0.16, track + 0.16)
+        room = sum(abs(other - x) < 1.0 for other in neighbours[channel]) == 1
+        via1(top, x, track, 2 if room else 1)
+        twins = [other for n, other, _, c, g in pins if (n, c, g) == (net, channel, group) and 0 < other - x < 0.7]
+        for other in twins:
+            top.rect(MET1, x, track - 0.16, other, track + 0.16)
+            top.rect(MET2, x, track - 0.16, other, track + 0.16)
 
     for net, x in spine_x.items():
         ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
@@ -735,14 +696,33 @@ def build(path):
 
     ring(top, "p", 0, outer_bottom, outer_right, outer_top)
 
-    # mirror source line: the units draw their current evenly along the met2 VDD track, so the far
-    # unit sees half the track's resistance times the whole current
-    sources = [x for net, x, y, channel, group in pins if (net, channel, group) == ("VDD", 0, "lower")]
-    length = max(sources) - spine_x["VDD"]
-    ohms = 0.125 * length / TRACK_WIDTH
-    drop = ohms * MIRROR_CURRENT / 2
-    print(f"mirror source line: {length:.0f} um of met2, {ohms:.0f} ohm, {drop * 1e3:.2f} mV at "
-          f"{MIRROR_CURRENT * 1e6:.1f} uA")
+    # the code's pins drop in met2 across the rings to the bottom edge
+    index = rows.index(tree)
+    for net, x, y in tree.code:
+        x, y = rows_x + x, offsets[index] + y
+        via1(top, x, y)
+        top.rect(MET2, x - 0.16, outer_bottom, x + 0.16, y)
+        top.rect(MET2_PIN, x - 0.16, outer_bottom, x + 0.16, outer_bottom + 0.8)
+        top.cell.add(gdstk.Label(net, (snap(x), snap(outer_bottom + 0.4)), layer=MET2_PIN[0],
+                                 texttype=MET2_PIN[1]))
+
+    # mirror source line: every finger draws half a unit's current from its source stripe, and the
+    # track carries the sum of what lies beyond each point
+    left, right = mirror_span
+    sources = sorted(x for net, x, y, channel, group in pins if (net, channel, group) == ("VDD", 0, "lower"))
+    feed = spine_x["VDD"]
+    width = WIDE_TRACKS[(0, "lower", "VDD")]
+    drop, drops, previous = 0.0, {}, feed
+    for k, x in enumerate(sources):
+        beyond = sum(mirror_current(rows_x, s, left, right) for s in sources[k:])
+        drop += SHEET[MET2] * (x - previous) / width * beyond
+        drops[x] = drop
+        previous = x
+    inside = [drops[x] for x in sources if left + rows_x <= x <= right + rows_x]
+    print(f"mirror source track: {max(sources) - feed:.0f} um of met2, {width:g} um wide, "
+          f"{SHEET[MET2] * (max(sources) - feed) / width:.2f} ohm; at {UNIT_CURRENT * 1e6:.2f} uA a unit the "
+          f"mirror's sources sit {min(inside) * 1e3:.3f} to {max(inside) * 1e3:.3f} mV below the feed, "
+          f"{(max(inside) - min(inside)) * 1e3:.3f} mV apart")
 
     top.cell.flatten()
     library = gdstk.Library("nelda_core", unit=1e-6, precision=1e-9)
