@@ -144,10 +144,7 @@ PMOS_ROW = [
     ("xmk", 0.42, 2, ["NK", "VBN"], "Q2"),
     ("xptat.xoffp xoffc", 0.42, 0.15, ["VBP", "VDD", "VBPC"], "EN"),
     ("xctat.xoffp", 0.42, 0.15, ["VDD", "VCP"], "EN"),
-    ("xmnl1 to xmnl4", 0.42, 20, ["VDD", None, None, None, "VNC"], ["xptat.ENB", "VSS", "VSS", "VSS"]),
     ("xtp1 xtp2", 0.5, 20, ["VDD", None, "TD"], "VBP"),
-    ("xtc1 xtc2", 1, 20, ["VDD", None, "TD"], "VCP"),
-    ("xls1", 0.42, 8, ["SN", "VDD"], "VBP"),
     ("xlip", 0.42, 1, ["SK", "VDD"], "SN"),
     ("xlka", 4, 1, ["VDD", "NKA"], "VBP"),
     ("xlkb", 1, 0.15, ["NKA", "NA"], "SK"),
@@ -155,6 +152,13 @@ PMOS_ROW = [
     ("xbk", 0.42, 0.15, ["BD", "VDD"], "SK"),
     ("xb1p xb2p", 0.42, 1, ["BDB", "VDD", "BYP"], ["BD", "BDB"]),
     ("xb3p", 0.42, 0.15, ["BYPB", "VDD"], "BYP"),
+]
+
+# long devices
+PMOS_LONG_ROW = [
+    ("xmnl1 to xmnl4", 0.42, 20, ["VDD", None, None, None, "VNC"], ["xptat.ENB", "VSS", "VSS", "VSS"]),
+    ("xtc1 xtc2", 1, 20, ["VDD", None, "TD"], "VCP"),
+    ("xls1", 0.42, 8, ["SN", "VDD"], "VBP"),
 ]
 
 # m1 and the eight m2 units as a 3 x 3 array over three rows, m1 in the centre
@@ -403,6 +407,8 @@ matched.append((mirror, mirror.x))
 mirror_span = mirror_array(mirror)
 pmos = Block("pmos")
 place(pmos, "p", PMOS_ROW)
+pmos_long = Block("pmos_long")
+place(pmos_long, "p", PMOS_LONG_ROW)
 nmos_top = Block("nmos_top")
 place(nmos_top, "n", NMOS_TOP_ROW)
 nmos_middle = Block("nmos_middle")
@@ -449,9 +455,9 @@ filt.x = cf_x + cf.width + 1.0
 
 tree = trim_tree()
 
-rows = [mirror, pmos, nmos_top, nmos_middle, nmos_bottom, resistors, filt, tree]
+rows = [mirror, pmos, pmos_long, nmos_top, nmos_middle, nmos_bottom, resistors, filt, tree]
 ARRAY_ROWS = [nmos_top, nmos_middle, nmos_bottom]
-REGIONS = [("n", [mirror, pmos]), ("p", [nmos_top, nmos_middle, nmos_bottom, resistors, filt, tree])]
+REGIONS = [("n", [mirror, pmos, pmos_long]), ("p", [nmos_top, nmos_middle, nmos_bottom, resistors, filt, tree])]
 
 # r1: six generic poly units in a column of their own, beside the rows; the dummies are bare
 # poly, so that they make no device
