@@ -196,8 +196,8 @@ def place(block, kind, table):
         mos(block, kind, w, l, stripes, gates)
 
 
-# gate capacitor: tiers of w = 20 gates between tap strips. the sources run up through the strips,
-# and a met2 drop on the first finger joins the gates of every tier
+# gate capacitor: tiers of w = 20 gates between tap strips. the sources run up through the strips into
+# the tier above, and a met2 drop on the first finger joins the gates of every tier
 
 def gate_capacitor(name, net, fingers, tiers, pitch, bottom_strip=True):
     block = Block(name)
@@ -211,7 +211,8 @@ def gate_capacitor(name, net, fingers, tiers, pitch, bottom_strip=True):
                 via1(block, x, GATE_Y + y)
                 block.gate_x = x
             else:
-                block.rect(MET1, x - 0.115, y + 20, x + 0.115, y + 21)
+                reach = pitch if tier < tiers - 1 else 21
+                block.rect(MET1, x - 0.115, y + 20, x + 0.115, y + reach)
         tap_strip(block, "p", 0, y + 20.5, island.x - ISLAND_GAP, y + 21)
     width = island.x - ISLAND_GAP
     block.straps = [tier * pitch + 20.75 for tier in range(tiers)]

@@ -513,6 +513,11 @@ def build(path):
     lower = [unique(n for n, x, y, d in rows[i].pins if d == "up") for i in range(count)] + [[]]
     upper = [[]] + [unique(n for n, x, y, d in rows[i].pins if d == "down") for i in range(count)]
     upper[count] = unique(upper[count] + [n for n, x, y, d in r1.pins])
+
+    # below the filter, BYP and BYPB lie together two tracks from VCORE, with VSS and VT between as a shield
+    below_filter = rows.index(filt) + 1
+    pair = ["BYP", "BYPB", "VSS", "VT"]
+    upper[below_filter] = pair + [net for net in upper[below_filter] if net not in pair]
     # the channels inside the m1/m2 array get one height, so that its rows sit at one pitch
     padding = [0] * (count + 1)
     inside = [rows.index(row) for row in ARRAY_ROWS[1:]]
@@ -639,6 +644,7 @@ def build(path):
         groups.setdefault(net, []).append((channel, group, net))
     spined = [net for net in groups if len(groups[net]) > 1 and net not in PORTS]
     spined += unique(net for net, x, y in taps if net not in spined + PORTS)
+    spined = [net for net in spined if net not in ("BYP", "BYPB")] + ["BYP", "BYPB"]
     spine_x = {net: rows_x + 0.5 + k * PORT_PITCH for k, net in enumerate(PORTS)}
     spine_x.update({net: rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
                     for k, net in enumerate(spined)})
