@@ -297,3 +297,16 @@ R3 read as one series string
 ----------------------------
 
 The model read R3 as the series string of its xr3 units. With the fine trim string across xr3_9 it would have missed the string and taken R3 about 2 % high, about 18 mV at VREF (found by reading the code against the new netlist, not run). R3 is now read as the network of the xr3 and xrt units from VR3 to VSS, and the reader fails on a loose end or a second network.
+
+Core redraw for the trim, first floorplan
+-----------------------------------------
+
+The first redraw with the trim string and tree, the interdigitated mirror and the shared unit devices of layout/kit.py measured 218.1 x 267.2 um, 58,405 um² as ``signoff run signoff/nelda_core.toml`` reports it, against the 36,000 um² of row core_area. The CTAT gate block (102 um wide) stood beside a thin M1/M2 band, the tree took a 150 um row of its own below the filter, and the n-well band and the resistor and filter rows left 60 to 75 um empty at their right. This is the first of the attempts on the area. The faults met on the way:
+
+- Two string units shorted. The tree's switch pins on S0 and VR3 were left in the string's pin list, so stubs were drawn across the first and last units, which then extracted as l = 1.14 um. Only the string's own pins are passed on.
+- xb3p's drain on BYP instead of BYPB, caught by LVS.
+- CF's gate tied to VSS, because the gate capacitor's bottom tap strip crossed its gate stub when the unit was placed in a row. The bottom strip is optional in the unit.
+- CF's lower tier reached VSS only through the substrate. ``signoff extract`` matched, but the LVS of ``signoff run`` failed. Each tier's stripes now run up into the tier above.
+- Antenna violations on TRIM4 and TRIM5 (ratios 424 and 565 against 400, few gates and about 150 um of met2 each) and on BYPB (one 0.5 x 0.15 um gate, met3 ratio 4,444 against 2,721). Each gate's piece of track now joins the rest one metal higher.
+- DRC: npc spacing between the gate heads of neighbouring fingers, implant gaps under 0.38 um, the 4 um VDD track's wide-metal spacing, same-net via pads 0.12 um apart and a tap strip 0.25 um from the ring.
+- BYP coupled 4.08 fF onto VCORE from the neighbouring track below the filter. The tracks now run BYP, BYPB, VSS, VT and then VCORE, and BYP couples 0.23 fF and BYPB 0.41 fF.
