@@ -32,13 +32,19 @@ xmnl3 NL3 VSS NL2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps
 xmnl4 VNC VSS NL3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmnc VNC VNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* r1, six generic poly units of 4.8 kohm, 2 um wide for 0.25 % mismatch
-xr1_1 SR1 R1_1 sky130_fd_pr__res_generic_po w=2 l=195
-xr1_2 R1_1 R1_2 sky130_fd_pr__res_generic_po w=2 l=195
-xr1_3 R1_2 R1_3 sky130_fd_pr__res_generic_po w=2 l=195
-xr1_4 R1_3 R1_4 sky130_fd_pr__res_generic_po w=2 l=195
-xr1_5 R1_4 R1_5 sky130_fd_pr__res_generic_po w=2 l=195
-xr1_6 R1_5 VSS sky130_fd_pr__res_generic_po w=2 l=195
+* r1, twelve generic poly units of 2.4 kohm, 2 um wide and 1170 um long in all for 0.25 % mismatch
+xr1_1 SR1 R1_1 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_2 R1_1 R1_2 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_3 R1_2 R1_3 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_4 R1_3 R1_4 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_5 R1_4 R1_5 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_6 R1_5 R1_6 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_7 R1_6 R1_7 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_8 R1_7 R1_8 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_9 R1_8 R1_9 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_10 R1_9 R1_10 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_11 R1_10 R1_11 sky130_fd_pr__res_generic_po w=2 l=97.5
+xr1_12 R1_11 VSS sky130_fd_pr__res_generic_po w=2 l=97.5
 
 * pmos mirror unit, 160 um2 at gm/ID 10.5 (pfet table, L = 8) because the mirror errors dominate the output mismatch
 * the cascodes' body effect leaves their vsg only about 0.1 V under the unit's, so the unit's vsd comes mostly from rb below

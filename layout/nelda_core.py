@@ -19,7 +19,7 @@ MARGIN = 0.2
 # diffusion within 15 um of a tap
 RUNG_ROOM = 0.3
 
-PORTS = ["VDD", "VSS", "EN", "VCORE", "IBP", "VG", "VX"]
+PORTS = ["EN", "VDD", "VX", "VG", "VSS", "VCORE", "IBP"]
 
 # the output leaves at the bottom edge next to the filter, and the code at the bottom edge below the tree
 BOTTOM_PORTS = ["VCORE"]
@@ -180,6 +180,7 @@ NMOS_TOP_ROW = [
     ("xlsc", 0.42, 0.15, ["SN", "VSS"], "xstart.ENB"),
     ("xlin", 0.42, 1, ["SK", "VSS"], "SN"),
     ("xm6", 10, 1, ["VSS", "NA", "VSS"], "VG"),
+    ("xtd", 2, 8, ["TD", "VSS"], "TD"),
 ]
 
 NMOS_MIDDLE_ROW = [
@@ -187,7 +188,6 @@ NMOS_MIDDLE_ROW = [
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
-    ("xtd", 2, 8, ["TD", "VSS"], "TD"),
     ("xbd", 2, 16, ["BD", "VSS"], "TD"),
 ]
 
@@ -402,7 +402,7 @@ def trim_tree():
 matched = []
 mirror = Block("mirror")
 place(mirror, "p", MIRROR_ROW)
-mirror.x = max(mirror.x, 32.0)
+mirror.x = max(mirror.x, 24.0)
 matched.append((mirror, mirror.x))
 mirror_span = mirror_array(mirror)
 pmos = Block("pmos")
@@ -459,18 +459,20 @@ rows = [mirror, pmos, pmos_long, nmos_top, nmos_middle, nmos_bottom, resistors, 
 ARRAY_ROWS = [nmos_top, nmos_middle, nmos_bottom]
 REGIONS = [("n", [mirror, pmos, pmos_long]), ("p", [nmos_top, nmos_middle, nmos_bottom, resistors, filt, tree])]
 
-# r1: six generic poly units in a column of their own, beside the rows; the dummies are bare
-# poly, so that they make no device
+# r1: twelve generic poly units of its own beside the resistor and filter rows, clear of their
+# high-po implant; the dummies are bare poly, so that they make no device
+R1_UNITS = 12
+R1_LENGTH = 97.5
 r1 = Block("r1")
 r1_units = []
-for k in range(8):
-    if k in (0, 7):
-        r1.rect(POLY, k * 2.5, 0, k * 2.5 + 2, 195 + 2 * HEAD["generic"])
+for k in range(R1_UNITS + 2):
+    if k in (0, R1_UNITS + 1):
+        r1.rect(POLY, k * 2.5, 0, k * 2.5 + 2, R1_LENGTH + 2 * HEAD["generic"])
     else:
-        bottom, top, r1_length = resistor(r1, "generic", k * 2.5, 2, 195)
+        bottom, top, r1_length = resistor(r1, "generic", k * 2.5, 2, R1_LENGTH)
         r1_units.append((k * 2.5 + 1, bottom, top))
 series_chain(r1, r1_units, r1_length, "SR1", "VSS", "adjacent")
-R1_WIDTH = 7 * 2.5 + 2
+R1_BESIDE = [resistors, filt]
 
 
 # assembly
@@ -479,11 +481,11 @@ R1_WIDTH = 7 * 2.5 + 2
 # no met1 stub crosses another. a net with more than one track, or a port, gets a met3 spine over
 # the left of the rows.
 
-# antenna jumps: the gate of xoffa would see the whole xctat.ENB spine, and the l = 0.15 gates of xbk
-# and xlkb the whole of their met2 track, so those pieces reach the rest of their net one metal higher,
+# antenna jumps: the gate of xoffa would see the whole xctat.ENB spine, and the l = 0.15 gates of xbk,
+# xlkb and xb3p the whole of their met2 track, so those pieces reach the rest of their net one metal higher,
 # after the drains that discharge them are joined
 SPINE_JUMPS = ["xctat.ENB", "BYPB"]
-TRACK_JUMPS = [(2, "upper", "SK")]
+TRACK_JUMPS = [(2, "upper", "SK"), (2, "upper", "BYP")]
 
 DEVICE_LAYERS = {NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, NSDM, PSDM, NPC, RPM}
 
@@ -512,10 +514,10 @@ def build(path):
     # channel contents
     lower = [unique(n for n, x, y, d in rows[i].pins if d == "up") for i in range(count)] + [[]]
     upper = [[]] + [unique(n for n, x, y, d in rows[i].pins if d == "down") for i in range(count)]
-    upper[count] = unique(upper[count] + [n for n, x, y, d in r1.pins])
+    below_filter = rows.index(filt) + 1
+    upper[below_filter] = unique(upper[below_filter] + [n for n, x, y, d in r1.pins])
 
     # below the filter, BYP and BYPB lie together two tracks from VCORE, with VSS and VT between as a shield
-    below_filter = rows.index(filt) + 1
     pair = ["BYP", "BYPB", "VSS", "VT"]
     upper[below_filter] = pair + [net for net in upper[below_filter] if net not in pair]
     # the channels inside the m1/m2 array get one height, so that its rows sit at one pitch
@@ -530,21 +532,18 @@ def build(path):
         ring_sides[first].append((first, "top"))
         ring_sides[last + 1].insert(0, (last, "bottom"))
 
-    # vertical stack, from the top down; any height that r1 needs beyond the rows goes above the
-    # last channel
-    def stack(extra):
+    # vertical stack, from the top down
+    def stack():
         tracks, ring_y, offsets = {}, {}, []
         y = -(RING_WIDTH + 0.3)
         for i in range(count + 1):
-            if i == count:
-                y -= extra
-                channel_top = y
             y -= MARGIN
             for net in upper[i]:
                 y -= TRACK_PITCH
                 tracks[(i, "upper", net)] = y
             for index, side in ring_sides[i]:
-                y -= 1.0
+                # the rung below the last row keeps the tap space to the ring
+                y -= 1.0 if upper[i] or i < count else 2.0
                 ring_y[(index, side)] = y - RING_WIDTH / 2
                 y -= RING_WIDTH
             y -= 0.4 + padding[i]
@@ -560,39 +559,48 @@ def build(path):
                 x0, y0, x1, y1 = device_extent(rows[i])
                 offsets.append(y - y1)
                 y = y - y1 + y0 - RUNG_ROOM
-        return tracks, ring_y, offsets, channel_top + 1.0, y - 0.3 - RING_WIDTH
+        return tracks, ring_y, offsets, y - 0.3 - RING_WIDTH
 
     # gate blocks stand beside the m1/m2 array, between the ring's top side and the tracks below the
-    # array; the channels inside the array grow until they fit
+    # array; the channels inside the array grow until they fit. r1 hangs below them beside the
+    # resistor and filter rows, and the channel between those rows grows until it fits
     outer_top = 0.0
     extents = [device_extent(block) for block in blocks]
     block_height = max((y1 - y0 for x0, y0, x1, y1 in extents), default=0)
     first, last = rows.index(ARRAY_ROWS[0]), rows.index(ARRAY_ROWS[-1])
-    while True:
-        tracks, ring_y, offsets, r1_y, outer_bottom = stack(0)
-        excess = r1_y + r1_length + 2.0 - (outer_top - RING_WIDTH - 1.0)
-        if excess > 0:
-            tracks, ring_y, offsets, r1_y, outer_bottom = stack(excess)
+    r1_first, r1_last = rows.index(R1_BESIDE[0]), rows.index(R1_BESIDE[-1])
+    r1_height = device_extent(r1)[3]
+    for attempt in range(100):
+        tracks, ring_y, offsets, outer_bottom = stack()
         band_top = ring_y[(first, "top")] - RING_WIDTH / 2 - 0.55
         band_bottom = max([tracks[(last + 1, "lower", net)] + 0.3 for net in lower[last + 1]]
                           + [offsets[last + 1] + device_extent(rows[last + 1])[3] + 2.0])
         shortage = block_height - (band_top - band_bottom)
+        if shortage > 0:
+            for i in inside:
+                padding[i] += snap(shortage / len(inside) + 0.005)
+            continue
+        r1_top = band_bottom - 1.5 if blocks else offsets[r1_first] + device_extent(rows[r1_first])[3]
+        r1_y = r1_top - r1_height
+        shortage = offsets[r1_last] + device_extent(rows[r1_last])[1] - r1_y
         if shortage <= 0:
             break
-        for i in inside:
-            padding[i] += snap(shortage / len(inside) + 0.005)
+        padding[r1_last] += snap(shortage + 0.005)
+    else:
+        raise SystemExit("the gate blocks and r1 do not fit beside their rows")
 
-    # across: outer ring, r1, region rings round the rows
-    r1_x = RING_WIDTH + 0.5
-    rows_x = r1_x + R1_WIDTH + 0.5 + RING_WIDTH + 0.7
+    # across: outer ring, region rings round the rows, r1 beside its rows
+    rows_x = RING_WIDTH + 0.65 + RING_WIDTH + 0.7
     region_left = rows_x - 0.7 - RING_WIDTH
+    r1_x = rows_x + max(device_extent(row)[2] for row in R1_BESIDE) + 1.5
     array_right = rows_x + max(device_extent(row)[2] for row in ARRAY_ROWS)
     placed = []
     x = array_right + 1.5
     for block, (x0, y0, x1, y1) in zip(blocks, extents):
         placed.append((block, x - x0, band_top - y1))
         x += x1 - x0 + 1.5
-    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), x - 1.5) + 0.7 + RING_WIDTH
+    region_right = max(rows_x + max(device_extent(row)[2] for row in rows), x - 1.5,
+                       r1_x + device_extent(r1)[2]) + 0.7 + RING_WIDTH
     outer_right = region_right + 1.25
 
     for i, row in enumerate(rows):
@@ -605,7 +613,7 @@ def build(path):
             channel, group = (i, "lower") if direction == "up" else (i + 1, "upper")
             pins.append((net, rows_x + x, offsets[i] + y, channel, group))
     for net, x, y, direction in r1.pins:
-        pins.append((net, r1_x + x, r1_y + y, count, "upper"))
+        pins.append((net, r1_x + x, r1_y + y, below_filter, "upper"))
     taps = [(net, rows_x + x, offsets[i] + y) for i, row in enumerate(rows) for net, x, y in row.taps]
 
     # gate blocks: the tap strips meet the ring's right side, and the gates rise to the met4 lead of
@@ -629,7 +637,11 @@ def build(path):
              region_right, ring_y[(first, "top")] + RING_WIDTH / 2)
         for i in range(first, last + 1):
             x0, y0, x1, y1 = device_extent(rows[i])
-            end = array_right + 0.5 if rows[i] in ARRAY_ROWS and blocks else region_right - RING_WIDTH
+            end = region_right - RING_WIDTH
+            if rows[i] in ARRAY_ROWS and blocks:
+                end = array_right + 0.5
+            elif rows[i] in R1_BESIDE:
+                end = r1_x - 1.0
             for low in (offsets[i] + y1 + 0.9, offsets[i] + y0 - 1.4):
                 tap_strip(top, kind, region_left + RING_WIDTH, low, end, low + 0.5, metal=False)
         pins.append(("VDD" if kind == "n" else "VSS", region_left + RING_WIDTH / 2,
@@ -646,11 +658,29 @@ def build(path):
     spined += unique(net for net, x, y in taps if net not in spined + PORTS)
     spined = [net for net in spined if net not in ("BYP", "BYPB")] + ["BYP", "BYPB"]
     spine_x = {net: rows_x + 0.5 + k * PORT_PITCH for k, net in enumerate(PORTS)}
-    spine_x.update({net: rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
-                    for k, net in enumerate(spined)})
+
+    # spines whose heights do not overlap share a column; BYP and BYPB keep the last two columns
+    def height(net):
+        ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
+        return min(ys) - 0.3, max(max(ys) + 0.3, min(ys) + 2.7)
+
+    columns = []
+    for net in sorted(spined[:-2], key=lambda net: -height(net)[1]):
+        low, high = height(net)
+        for column in columns:
+            if all(high + 1.0 < other_low or other_high + 1.0 < low for other_low, other_high, _ in column):
+                column.append((low, high, net))
+                break
+        else:
+            columns.append([(low, high, net)])
+    columns += [[(0, 0, "BYP")], [(0, 0, "BYPB")]]
+    for k, column in enumerate(columns):
+        for low, high, net in column:
+            spine_x[net] = rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
 
     lane = max(spine_x.values()) + SPINE_WIDTH / 2 - rows_x
     assert all(lane + 0.3 < x for row, x in matched), lane
+    print(f"spine lane: {lane:.1f} um, {len(columns)} columns for {len(spined)} nets")
 
     for key, xs in spans.items():
         y = tracks[key]
