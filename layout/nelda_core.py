@@ -19,7 +19,7 @@ MARGIN = 0.2
 # diffusion within 15 um of a tap
 RUNG_ROOM = 0.3
 
-PORTS = ["EN", "VDD", "VX", "VG", "VSS", "VCORE", "IBP"]
+PORTS = ["EN", "VDD", "VSS", "IBP", "VCORE", "VG", "VX"]
 
 # the output leaves at the bottom edge next to the filter, and the code at the bottom edge below the tree
 BOTTOM_PORTS = ["VCORE"]
@@ -402,7 +402,7 @@ def trim_tree():
 matched = []
 mirror = Block("mirror")
 place(mirror, "p", MIRROR_ROW)
-mirror.x = max(mirror.x, 24.0)
+mirror.x = max(mirror.x, 27.0)
 matched.append((mirror, mirror.x))
 mirror_span = mirror_array(mirror)
 pmos = Block("pmos")
@@ -659,16 +659,21 @@ def build(path):
     spined = [net for net in spined if net not in ("BYP", "BYPB")] + ["BYP", "BYPB"]
     spine_x = {net: rows_x + 0.5 + k * PORT_PITCH for k, net in enumerate(PORTS)}
 
-    # spines whose heights do not overlap share a column; BYP and BYPB keep the last two columns
+    # spines whose heights do not overlap share a column; BYP and BYPB keep the last two columns. VCP
+    # and NA keep columns of their own with a free column on each side, because the phase margin of the
+    # ctat loop has almost nothing to spare for wiring capacitance on them
     def height(net):
         ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
         return min(ys) - 0.3, max(max(ys) + 0.3, min(ys) + 2.7)
 
-    columns = []
+    columns = [[], [(0, 0, "VCP")], [], [(0, 0, "NA")], []]
     for net in sorted(spined[:-2], key=lambda net: -height(net)[1]):
+        if net in ("VCP", "NA"):
+            continue
         low, high = height(net)
         for column in columns:
-            if all(high + 1.0 < other_low or other_high + 1.0 < low for other_low, other_high, _ in column):
+            if column and column[0][2] not in ("VCP", "NA") and all(
+                    high + 1.0 < other_low or other_high + 1.0 < low for other_low, other_high, _ in column):
                 column.append((low, high, net))
                 break
         else:
