@@ -55,7 +55,7 @@ xtd TD TD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.5
 xbd BD TD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbe BD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xbk BD SK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xbc VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=12 as=2.61 ad=2.61 ps=18.58 pd=18.58
+xbc VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=12 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * three inverters give byp and its complement sharp edges one gate delay apart
 xb1p BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -201,7 +201,7 @@ NMOS_BOTTOM_ROW = [
     ("xoffa", 0.42, 0.15, ["VSS", "NA"], "xctat.ENB"),
     ("xb1n xb2n", 0.42, 1, ["BDB", "VSS", "BYP"], ["BD", "BDB"]),
     ("xb3n", 0.42, 0.15, ["BYPB", "VSS"], "BYP"),
-    ("xbc", 9, 12, ["VSS", "VSS"], "BD"),
+    ("xbc", 7.2, 12, ["VSS", "VSS"], "BD"),
 ]
 
 
