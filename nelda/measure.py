@@ -107,21 +107,31 @@ def check_range(value, bounds, what):
         raise MeasureError(f"{what} is {value:g}, outside {bounds[0]:g} to {bounds[1]:g}")
 
 
-def settling_time(table, column, start, final_time, band, bounds, still, still_time):
-    final = table.at(column, final_time)
+def settling_time(table, column, start, final_time, band, bounds, still, still_time, absolute=False,
+                  final=None):
+    """Time from start until column stays within band of its final value.
+
+    band and still are shares of the final value, or volts when absolute is set. final, when given (from an
+    operating point), replaces the value at final_time, which must then lie inside the band.
+    """
+    end = table.at(column, final_time)
+    final = end if final is None else final
     check_range(final, bounds, f"the final value of {column}")
+    scale = 1.0 if absolute else abs(final)
 
     # a part that is still creeping at the final time has no final value yet
     table.check_time(final_time - still_time, f"start of the still window of {column}")
     _, recent = table.segment(column, final_time - still_time, final_time)
-    if recent.max() - recent.min() > still * abs(final):
+    if recent.max() - recent.min() > still * scale:
         raise MeasureError(
             f"{column} still moves by {(recent.max() - recent.min()) * 1e3:g} mV over the "
             f"{still_time * 1e6:g} us before {final_time * 1e6:g} us")
 
     times, values = table.segment(column, start, final_time)
     error = values - final
-    limit = band * abs(final)
+    limit = band * scale
+    if abs(end - final) > limit:
+        raise MeasureError(f"{column} ends {(end - final) * 1e3:g} mV from its final value, outside the band")
     outside = np.nonzero(np.abs(error) > limit)[0]
     if outside.size == 0:
         return 0.0
@@ -210,9 +220,13 @@ def run(arguments):
         names = arguments.name or []
         if len(names) != len(arguments.column):
             raise MeasureError("give one --name for each --column")
-        return [(name, settling_time(table, column, arguments.start, arguments.final_time,
-                                     arguments.band, arguments.range, arguments.still,
-                                     arguments.still_time) * 1e6)
+        absolute = arguments.band_mv is not None
+        if absolute != (arguments.still_mv is not None):
+            raise MeasureError("--band-mv and --still-mv go together")
+        band = arguments.band_mv * 1e-3 if absolute else arguments.band
+        still = arguments.still_mv * 1e-3 if absolute else arguments.still
+        return [(name, settling_time(table, column, arguments.start, arguments.final_time, band,
+                                     arguments.range, still, arguments.still_time, absolute) * 1e6)
                 for column, name in zip(arguments.column, names)]
 
     if arguments.command == "peak":
@@ -252,6 +266,8 @@ def parser():
                         help="range the final value must lie in, V")
     settle.add_argument("--still", type=float, default=0.001, help="largest movement, share of final")
     settle.add_argument("--still-time", type=float, default=20e-6, help="s before the final time")
+    settle.add_argument("--band-mv", type=float, help="band in mV, in place of --band")
+    settle.add_argument("--still-mv", type=float, help="largest movement in mV, in place of --still")
 
     peak = commands.add_parser("peak", help="largest deviation from a reference mean in mV")
     peak.add_argument("file")

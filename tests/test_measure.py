@@ -177,6 +177,80 @@ def test_settle_name_count_must_match(tmp_path, capsys):
           "--range", "0.81", "0.99")
 
 
+
+def code_step(rise, tau=20e-6):
+    """A 1.5 mV step from 0.9 V with a 20 us time constant, up or down, from 5 us."""
+    time = np.linspace(0, 200e-6, 20001)
+    value = 0.9 + np.where(time < 5e-6, 0.0, rise * (1 - np.exp(-(time - 5e-6) / tau)))
+    return time, value
+
+
+def band_args(path, band="0.5", still="0.05"):
+    return ("settle", path, "--column", "v(vref)", "--name", "settle_step_us", "--start", "5e-6",
+            "--final-time", "200e-6", "--range", "0.89", "0.91", "--band-mv", band, "--still-mv", still)
+
+
+@pytest.mark.parametrize("rise", [1.5e-3, -1.5e-3])
+def test_settle_band_in_millivolts(tmp_path, capsys, rise):
+    path = write(tmp_path / "step.txt", dict(zip(("time", "v(vref)"), code_step(rise))))
+    status, values, _ = figures(capsys, *band_args(path))
+    assert status == 0
+    assert values["settle_step_us"] == pytest.approx(20 * math.log(1.5 / 0.5), rel=2e-3)
+
+
+def test_settle_band_in_millivolts_is_not_a_share(tmp_path, capsys):
+    # as a share of 0.9 V a band of 0.5 would hold the whole step, and 1 mV halves the time
+    path = write(tmp_path / "step.txt", dict(zip(("time", "v(vref)"), code_step(1.5e-3))))
+    status, values, _ = figures(capsys, *band_args(path, band="1"))
+    assert status == 0
+    assert values["settle_step_us"] == pytest.approx(20 * math.log(1.5), rel=2e-3)
+
+
+def test_settle_band_in_millivolts_still_moving_fails(tmp_path, capsys):
+    path = write(tmp_path / "step.txt", dict(zip(("time", "v(vref)"), code_step(1.5e-3, tau=60e-6))))
+    assert "still moves" in fails(capsys, *band_args(path, still="0.01"))
+
+
+def test_settle_band_in_millivolts_alone_fails(tmp_path, capsys):
+    path = write(tmp_path / "step.txt", dict(zip(("time", "v(vref)"), code_step(1.5e-3))))
+    argv = list(band_args(path))
+    del argv[-2:]
+    assert "go together" in fails(capsys, *argv)
+
+
+
+def step_table(rise, tau=20e-6):
+    time, value = code_step(rise, tau)
+    return measure.Table(["time", "v(vref)"], np.column_stack([time, value]), "step")
+
+
+@pytest.mark.parametrize("rise", [1.5e-3, -1.5e-3])
+def test_settle_to_a_given_final_value(rise):
+    # the run stops 0.1 mV short of the final value, which a final read at its end would hide
+    table = step_table(rise, tau=70e-6)
+    final = 0.9 + rise
+    time = measure.settling_time(table, "v(vref)", 5e-6, 200e-6, 0.5e-3, (0.89, 0.91), 0.2e-3, 20e-6,
+                                 absolute=True, final=final)
+    assert time == pytest.approx(70e-6 * math.log(1.5 / 0.5), rel=2e-3)
+    short = measure.settling_time(table, "v(vref)", 5e-6, 200e-6, 0.5e-3, (0.89, 0.91), 0.2e-3, 20e-6,
+                                  absolute=True)
+    assert short < time - 10e-6
+
+
+def test_settle_given_final_value_not_reached_fails():
+    table = step_table(1.5e-3)
+    with pytest.raises(measure.MeasureError, match="outside the band"):
+        measure.settling_time(table, "v(vref)", 5e-6, 200e-6, 0.5e-3, (0.89, 0.91), 0.2e-3, 20e-6,
+                              absolute=True, final=0.9 + 2.5e-3)
+
+
+def test_settle_given_final_value_out_of_range_fails():
+    table = step_table(1.5e-3)
+    with pytest.raises(measure.MeasureError, match="outside 0.89 to 0.91"):
+        measure.settling_time(table, "v(vref)", 5e-6, 200e-6, 0.5e-3, (0.89, 0.91), 0.2e-3, 20e-6,
+                              absolute=True, final=0.0)
+
+
 # peak deviation and peak-to-peak
 
 def square(time, start, period, amplitude):
