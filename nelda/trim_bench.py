@@ -117,11 +117,7 @@ def set_temperature():
 
 
 def measure_code(nets, index, code):
-    """One operating point at a code, kept at index of the trial vectors in the const plot.
-
-    A fresh op converges in about 75 iterations, while a .dc step from the last code falls back to gmin
-    stepping every time (the off branches of the tree hang on leakage), about ten times slower.
-    """
+    """One operating point at a code, kept at index of the trial vectors in the const plot."""
     return [
         f"alter vcode dc = {code}",
         "op",
@@ -149,7 +145,9 @@ def code_sweep(nets):
     return control + write_trials("codes.dat")
 
 
-# successive approximation from the top bit, then the nearer of the last code below the target and the next
+# Successive approximation from the top bit, then the nearer of the last code below the target and the next.
+# Every code change falls back to gmin stepping (about 0.7 s at tt, where the first op takes 0.15 s), so the
+# search visits 8 codes rather than sweeping all 64.
 SEARCH_TRIALS = trim.BITS + 2
 
 
