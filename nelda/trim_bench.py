@@ -83,15 +83,15 @@ def conditions(setup):
 
 
 def bit_of_code(bit):
-    """Level of one bit of the swept code source; the half keeps floor() clear of rounding."""
+    """Level of one bit of the code source; the half keeps floor() clear of rounding."""
     return f"(floor((v(code) + 0.5) / {1 << bit}) - 2 * floor((v(code) + 0.5) / {2 << bit}))"
 
 
 def body(nets):
     """Pins on the 0.9 V range, the code decoded into the six TRIM pins, and first guesses.
 
-    Each TRIM pin is the swept code's bit plus its own step source, so that a .dc sweep moves the code and a
-    transient moves every pin with its own 1 ns edge. One of the two stays at zero.
+    Each TRIM pin is a bit of the code source plus its own step source, so that an operating point moves the
+    code with one alter and a transient moves every pin with its own 1 ns edge. One of the two stays at zero.
     """
     params = ["range=1", f"code={trim.MIDDLE}"]
     params += [f"before{bit}=0 after{bit}=0" for bit in range(trim.BITS)]
