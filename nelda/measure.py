@@ -107,9 +107,15 @@ def check_range(value, bounds, what):
         raise MeasureError(f"{what} is {value:g}, outside {bounds[0]:g} to {bounds[1]:g}")
 
 
-def settling_time(table, column, start, final_time, band, bounds, still, still_time, absolute=False):
-    # band and still are shares of the final value, or volts when absolute
-    final = table.at(column, final_time)
+def settling_time(table, column, start, final_time, band, bounds, still, still_time, absolute=False,
+                  final=None):
+    """Time from start until column stays within band of its final value.
+
+    band and still are shares of the final value, or volts when absolute is set. final, when given (from an
+    operating point), replaces the value at final_time, which must then lie inside the band.
+    """
+    end = table.at(column, final_time)
+    final = end if final is None else final
     check_range(final, bounds, f"the final value of {column}")
     scale = 1.0 if absolute else abs(final)
 
@@ -124,6 +130,8 @@ def settling_time(table, column, start, final_time, band, bounds, still, still_t
     times, values = table.segment(column, start, final_time)
     error = values - final
     limit = band * scale
+    if abs(end - final) > limit:
+        raise MeasureError(f"{column} ends {(end - final) * 1e3:g} mV from its final value, outside the band")
     outside = np.nonzero(np.abs(error) > limit)[0]
     if outside.size == 0:
         return 0.0
