@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nelda import spice, trim
+from nelda import spice
+from nelda.trim import one_shot
 from nelda.resistors import fit_tc, resistance_factor
 from nelda.measure import MeasureError, Table, box_tc
 
@@ -657,7 +658,7 @@ def main(argv=None):
     report("whole_step_pct", whole_step)
     report("step_err_pct", (trim["step"] - whole_step) / whole_step * 100)
     report("one_shot_code", one_shot_code(whole_codes[MIDDLE_CODE], taps, table["offset_high"][reference]))
-    report("procedure_code", trim.one_shot(whole_codes[MIDDLE_CODE]))
+    report("procedure_code", one_shot(whole_codes[MIDDLE_CODE]))
 
     # block ptat slope against the whole circuit's
     block_slope = slope(BLOCK_TEMPS, table["vr1"])
