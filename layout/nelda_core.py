@@ -402,7 +402,7 @@ def trim_tree():
 matched = []
 mirror = Block("mirror")
 place(mirror, "p", MIRROR_ROW)
-mirror.x = max(mirror.x, 27.0)
+mirror.x = max(mirror.x, 30.0)
 matched.append((mirror, mirror.x))
 mirror_span = mirror_array(mirror)
 pmos = Block("pmos")
@@ -507,7 +507,37 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
-def build(path):
+# pairs of nets whose tracks never lie on neighbouring heights where their spans overlap: the bypass
+# pair couples onto the core output through the filter, and bd onto bdb slows the first inverter
+APART = [{"BD", "BDB"}, {"BYP", "VCORE"}, {"BYPB", "VCORE"}, {"BYP", "VT"}, {"BYPB", "VT"}]
+
+
+def pack(nets, spans):
+    # first fit in order of the left ends: tracks of nets whose spans do not meet share a height
+    levels = []
+    for net in sorted(nets, key=lambda net: spans[net][0]):
+        low, high = spans[net]
+
+        def meets(level):
+            return any(low < spans[other][1] + 0.3 and spans[other][0] < high + 0.3 for other in level)
+
+        def near(level):
+            return any({net, other} in APART and low < spans[other][1] + 2.0 and spans[other][0] < high + 2.0
+                       for other in level)
+
+        for k, level in enumerate(levels):
+            neighbours = levels[max(k - 1, 0):k] + levels[k + 1:k + 2]
+            if not meets(level) and not any(near(other) for other in neighbours):
+                level.append(net)
+                break
+        else:
+            if levels and near(levels[-1]):
+                levels.append([])
+            levels.append([net])
+    return levels
+
+
+def build(path, levels=None, lanes=None, say=print):
     top = Block("nelda_core")
     count = len(rows)
 
@@ -521,6 +551,9 @@ def build(path):
     pair = ["BYP", "BYPB", "VSS", "VT"]
     upper[below_filter] = pair + [net for net in upper[below_filter] if net not in pair]
     # the channels inside the m1/m2 array get one height, so that its rows sit at one pitch
+    if levels is None:
+        levels = {(i, group): [[net] for net in nets[i]]
+                  for group, nets in (("upper", upper), ("lower", lower)) for i in range(count + 1)}
     padding = [0] * (count + 1)
     inside = [rows.index(row) for row in ARRAY_ROWS[1:]]
     most = max(len(upper[i]) + len(lower[i]) for i in inside)
@@ -538,21 +571,23 @@ def build(path):
         y = -(RING_WIDTH + 0.3)
         for i in range(count + 1):
             y -= MARGIN
-            for net in upper[i]:
+            for level in levels[(i, "upper")]:
                 y -= TRACK_PITCH
-                tracks[(i, "upper", net)] = y
+                for net in level:
+                    tracks[(i, "upper", net)] = y
             for index, side in ring_sides[i]:
                 # the rung below the last row keeps the tap space to the ring
                 y -= 1.0 if upper[i] or i < count else 2.0
                 ring_y[(index, side)] = y - RING_WIDTH / 2
                 y -= RING_WIDTH
             y -= 0.4 + padding[i]
-            for net in lower[i]:
+            for level in levels[(i, "lower")]:
                 # a wide track keeps the wide-metal space (0.28) to its neighbours
-                extra = WIDE_TRACKS.get((i, "lower", net), TRACK_WIDTH) - TRACK_WIDTH
+                extra = max(WIDE_TRACKS.get((i, "lower", net), TRACK_WIDTH) for net in level) - TRACK_WIDTH
                 extra += 0.3 if extra else 0
                 y -= TRACK_PITCH + extra / 2
-                tracks[(i, "lower", net)] = y
+                for net in level:
+                    tracks[(i, "lower", net)] = y
                 y -= extra / 2
             y -= MARGIN + RUNG_ROOM
             if i < count:
@@ -662,13 +697,20 @@ def build(path):
     # spines whose heights do not overlap share a column; BYP and BYPB keep the last two columns. VCP
     # and NA keep columns of their own with a free column on each side, because the phase margin of the
     # ctat loop has almost nothing to spare for wiring capacitance on them
+    # a spine is taken to reach across the whole group of each of its tracks, so that packing a group
+    # never brings two spines of one column together
+    bands = {}
+    for (i, group, net), y in tracks.items():
+        low, high = bands.get((i, group), (y, y))
+        bands[(i, group)] = min(low, y), max(high, y)
+
     def height(net):
-        ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
+        ys = [y for key in groups.get(net, []) for y in bands[key[:2]]] + [y for n, tx, y in taps if n == net]
         return min(ys) - 0.3, max(max(ys) + 0.3, min(ys) + 2.7)
 
     columns = [[], [(0, 0, "VCP")], [], [(0, 0, "NA")], []]
     for net in sorted(spined[:-2], key=lambda net: -height(net)[1]):
-        if net in ("VCP", "NA"):
+        if net in ("VCP", "NA", "BD", "BDB") or lanes:
             continue
         low, high = height(net)
         for column in columns:
@@ -678,14 +720,46 @@ def build(path):
                 break
         else:
             columns.append([(low, high, net)])
-    columns += [[(0, 0, "BYP")], [(0, 0, "BYPB")]]
+    columns += [[(0, 0, "BD")], [], [(0, 0, "BDB")], [(0, 0, "BYP")], [(0, 0, "BYPB")]]
+
+    # a packed drawing keeps the columns of the drawing it was packed from, so that the spans stay put
+    valid = True
+    if lanes:
+        columns = [[(*height(net), net) for net in lane] for lane in lanes]
+        for column in columns:
+            for low, high, net in column:
+                if any(other != net and not (high + 1.0 < other_low or other_high + 1.0 < low)
+                       for other_low, other_high, other in column):
+                    valid = False
+    lanes = [[net for low, high, net in column] for column in columns]
     for k, column in enumerate(columns):
         for low, high, net in column:
             spine_x[net] = rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
 
+    # the next packing takes each track's extent from this drawing, which is kept only if every
+    # height it shared holds tracks that do not meet
+    extents = {}
+    for key, xs in spans.items():
+        low, high = min(xs), max(xs)
+        if key[2] in spine_x:
+            low, high = min(low, spine_x[key[2]]), max(high, spine_x[key[2]])
+        extents[key] = (low - 0.35, high + 0.35)
+    packed = {}
+    for (i, group), current in levels.items():
+        nets = [net for level in current for net in level]
+        sequence = (i, group) == (below_filter, "upper") or any((i, group, net) in WIDE_TRACKS for net in nets)
+        packed[(i, group)] = ([[net] for net in nets] if sequence else
+                              pack(nets, {net: extents[(i, group, net)] for net in nets}))
+        for level in current:
+            for a in level:
+                for b in level:
+                    (a0, a1), (b0, b1) = extents[(i, group, a)], extents[(i, group, b)]
+                    if a < b and a0 < b1 + 0.3 and b0 < a1 + 0.3:
+                        valid = False
+
     lane = max(spine_x.values()) + SPINE_WIDTH / 2 - rows_x
     assert all(lane + 0.3 < x for row, x in matched), lane
-    print(f"spine lane: {lane:.1f} um, {len(columns)} columns for {len(spined)} nets")
+    say(f"spine lane: {lane:.1f} um, {len(columns)} columns for {len(spined)} nets")
 
     for key, xs in spans.items():
         y = tracks[key]
@@ -766,7 +840,7 @@ def build(path):
         drops[x] = drop
         previous = x
     inside = [drops[x] for x in sources if left + rows_x <= x <= right + rows_x]
-    print(f"mirror source track: {max(sources) - feed:.0f} um of met2, {width:g} um wide, "
+    say(f"mirror source track: {max(sources) - feed:.0f} um of met2, {width:g} um wide, "
           f"{SHEET[MET2] * (max(sources) - feed) / width:.2f} ohm; at {UNIT_CURRENT * 1e6:.2f} uA a unit the "
           f"mirror's sources sit {min(inside) * 1e3:.3f} to {max(inside) * 1e3:.3f} mV below the feed, "
           f"{(max(inside) - min(inside)) * 1e3:.3f} mV apart")
@@ -777,10 +851,22 @@ def build(path):
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
     height = outer_top - outer_bottom
-    print(f"{path}: {outer_right:.1f} x {height:.1f} um, {outer_right * height:.0f} um2")
+    say(f"{path}: {outer_right:.1f} x {height:.1f} um, {outer_right * height:.0f} um2")
+    return packed, lanes, valid
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds/nelda_core.gds", type=pathlib.Path)
-    build(parser.parse_args().out)
+    out = parser.parse_args().out
+
+    # the packing moves the spines, and the spines the packing: repeat until a drawing packs to itself
+    levels, lanes = None, None
+    for attempt in range(4):
+        packed, lanes, valid = build(out, levels, lanes, say=lambda text: None)
+        if valid and packed == levels:
+            break
+        levels = packed
+    else:
+        raise SystemExit("the track packing does not settle")
+    build(out, levels, lanes)
