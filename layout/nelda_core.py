@@ -188,7 +188,7 @@ NMOS_MIDDLE_ROW = [
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
-    ("xbd", 2, 16, ["BD", "VSS"], "TD"),
+    ("xbc", 7.2, 12, ["VSS", "VSS"], "BD"),
 ]
 
 NMOS_BOTTOM_ROW = [
@@ -201,7 +201,7 @@ NMOS_BOTTOM_ROW = [
     ("xoffa", 0.42, 0.15, ["VSS", "NA"], "xctat.ENB"),
     ("xb1n xb2n", 0.42, 1, ["BDB", "VSS", "BYP"], ["BD", "BDB"]),
     ("xb3n", 0.42, 0.15, ["BYPB", "VSS"], "BYP"),
-    ("xbc", 7.2, 12, ["VSS", "VSS"], "BD"),
+    ("xbd", 2, 16, ["BD", "VSS"], "TD"),
 ]
 
 
