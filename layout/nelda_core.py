@@ -5,7 +5,7 @@ import gdstk
 
 from kit import (DIFF, GATE_Y, HEAD, LI, LICON, MCON, MET1, MET2, MET2_PIN, MET3, MET3_PIN, MET4, NPC, NSDM, NWELL, POLY,
                  PSDM, RING_WIDTH, RPM, SHEET, CUT, TAP, VIA1, VIA2, VIA3, Block, gate_capacitor, high_po_layers,
-                 mim, mos, place, resistor, ring, snap, strap, tap_strip, via1)
+                 mim, mos, place, resistor, ring, snap, strap, tap_strip, via1, via2, via3)
 
 STUB_WIDTH = 0.23
 TRACK_PITCH = 0.46
@@ -24,9 +24,6 @@ PORTS = ["EN", "VDD", "VSS", "IBP", "VCORE", "VG", "VX"]
 # the output leaves at the bottom edge next to the filter, and the code at the bottom edge below the tree
 BOTTOM_PORTS = ["VCORE"]
 TRIM = [f"TRIM{bit}" for bit in range(6)]
-
-# the mirror's source track is widened so that the far unit sees under 0.05 mV
-WIDE_TRACKS = {(0, "lower", "VDD"): 4.0}
 
 
 # resistor arrays
@@ -404,7 +401,25 @@ mirror = Block("mirror")
 place(mirror, "p", MIRROR_ROW)
 mirror.x = max(mirror.x, 30.0)
 matched.append((mirror, mirror.x))
+mirror_start = mirror.x
 mirror_span = mirror_array(mirror)
+
+# the sources of the mirror and its dummies rise through via stacks to a met4 comb, so they take no
+# track above the row. the comb's teeth cover the source stripes alone, because met4 over the gates
+# adds to vcp, which the phase margin of the ctat loop cannot spare
+def on_strap(pin):
+    net, x, y, direction = pin
+    return net == "VDD" and direction == "up" and x > mirror_start
+
+
+strap_sources = sorted(x for net, x, y, direction in mirror.pins if on_strap((net, x, y, direction)))
+mirror.pins = [pin for pin in mirror.pins if not on_strap(pin)]
+for x in strap_sources:
+    for y in (2.0, 5.0, 8.0):
+        via1(mirror, x, y)
+        via2(mirror, x, y)
+        via3(mirror, x, y)
+    mirror.rect(MET3, x - 0.2, 1.8, x + 0.2, 8.2)
 pmos = Block("pmos")
 place(pmos, "p", PMOS_ROW)
 pmos_long = Block("pmos_long")
@@ -582,13 +597,9 @@ def build(path, levels=None, lanes=None, say=print):
                 y -= RING_WIDTH
             y -= 0.4 + padding[i]
             for level in levels[(i, "lower")]:
-                # a wide track keeps the wide-metal space (0.28) to its neighbours
-                extra = max(WIDE_TRACKS.get((i, "lower", net), TRACK_WIDTH) for net in level) - TRACK_WIDTH
-                extra += 0.3 if extra else 0
-                y -= TRACK_PITCH + extra / 2
+                y -= TRACK_PITCH
                 for net in level:
                     tracks[(i, "lower", net)] = y
-                y -= extra / 2
             y -= MARGIN + RUNG_ROOM
             if i < count:
                 x0, y0, x1, y1 = device_extent(rows[i])
@@ -747,9 +758,11 @@ def build(path, levels=None, lanes=None, say=print):
     packed = {}
     for (i, group), current in levels.items():
         nets = [net for level in current for net in level]
-        sequence = (i, group) == (below_filter, "upper") or any((i, group, net) in WIDE_TRACKS for net in nets)
-        packed[(i, group)] = ([[net] for net in nets] if sequence else
-                              pack(nets, {net: extents[(i, group, net)] for net in nets}))
+        if (i, group) == (below_filter, "upper"):
+            # the shield order below the filter stays as it is
+            packed[(i, group)] = [[net] for net in nets]
+        else:
+            packed[(i, group)] = pack(nets, {net: extents[(i, group, net)] for net in nets})
         for level in current:
             for a in level:
                 for b in level:
@@ -773,8 +786,7 @@ def build(path, levels=None, lanes=None, say=print):
             for via in (cut - 0.9, cut):
                 top.rect(VIA2, via - 0.1, y - 0.1, via + 0.1, y + 0.1)
             low = cut - 0.2
-        width = WIDE_TRACKS.get(key, TRACK_WIDTH)
-        top.rect(MET2, low - 0.25, y - width / 2, high + 0.25, y + width / 2)
+        top.rect(MET2, low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
 
     # two vias on a stub wherever no other stub of the channel comes within a micron
     neighbours = {}
@@ -827,23 +839,32 @@ def build(path, levels=None, lanes=None, say=print):
         top.cell.add(gdstk.Label(net, (snap(x), snap(outer_bottom + 0.4)), layer=MET2_PIN[0],
                                  texttype=MET2_PIN[1]))
 
-    # mirror source line: every finger draws half a unit's current from its source stripe, and the
-    # track carries the sum of what lies beyond each point
+    # mirror source comb: a met4 bar over the channel above the row, fed at its left end by a met4 lead
+    # from the vdd spine, with a tooth down each source stripe
+    y0, y1 = offsets[0] + 10.5, offsets[0] + 13.5
+    feed = rows_x + mirror_start - 0.5
+    strap_right = rows_x + device_extent(mirror)[2]
+    top.rect(MET4, spine_x["VDD"] - 0.3, y0, strap_right, y1)
+    via3(top, spine_x["VDD"], (y0 + y1) / 2, 4)
+    for x in strap_sources:
+        top.rect(MET4, rows_x + x - 0.3, offsets[0] + 1.6, rows_x + x + 0.3, y0)
+
+    # every finger draws half a unit's current from its source stripe, and the strap carries the sum of
+    # what lies beyond each point
     left, right = mirror_span
-    sources = sorted(x for net, x, y, channel, group in pins if (net, channel, group) == ("VDD", 0, "lower"))
-    feed = spine_x["VDD"]
-    width = WIDE_TRACKS[(0, "lower", "VDD")]
+    sources = [rows_x + x for x in strap_sources]
+    width = y1 - y0
     drop, drops, previous = 0.0, {}, feed
     for k, x in enumerate(sources):
         beyond = sum(mirror_current(rows_x, s, left, right) for s in sources[k:])
-        drop += SHEET[MET2] * (x - previous) / width * beyond
+        drop += SHEET[MET4] * (x - previous) / width * beyond
         drops[x] = drop
         previous = x
     inside = [drops[x] for x in sources if left + rows_x <= x <= right + rows_x]
-    say(f"mirror source track: {max(sources) - feed:.0f} um of met2, {width:g} um wide, "
-          f"{SHEET[MET2] * (max(sources) - feed) / width:.2f} ohm; at {UNIT_CURRENT * 1e6:.2f} uA a unit the "
-          f"mirror's sources sit {min(inside) * 1e3:.3f} to {max(inside) * 1e3:.3f} mV below the feed, "
-          f"{(max(inside) - min(inside)) * 1e3:.3f} mV apart")
+    say(f"mirror source strap: {strap_right - feed:.0f} um of met4, {width:g} um wide, "
+        f"{SHEET[MET4] * (strap_right - feed) / width:.2f} ohm; at {UNIT_CURRENT * 1e6:.2f} uA a unit the "
+        f"mirror's sources sit {min(inside) * 1e3:.4f} to {max(inside) * 1e3:.4f} mV below the feed, "
+        f"{(max(inside) - min(inside)) * 1e3:.4f} mV apart")
 
     top.cell.flatten()
     library = gdstk.Library("nelda_core", unit=1e-6, precision=1e-9)
