@@ -415,11 +415,9 @@ def on_strap(pin):
 strap_sources = sorted(x for net, x, y, direction in mirror.pins if on_strap((net, x, y, direction)))
 mirror.pins = [pin for pin in mirror.pins if not on_strap(pin)]
 for x in strap_sources:
-    for y in (2.0, 5.0, 8.0):
-        via1(mirror, x, y)
-        via2(mirror, x, y)
-        via3(mirror, x, y)
-    mirror.rect(MET3, x - 0.2, 1.8, x + 0.2, 8.2)
+    via1(mirror, x, 8.0)
+    via2(mirror, x, 8.0, 2)
+    via3(mirror, x, 8.0, 2)
 pmos = Block("pmos")
 place(pmos, "p", PMOS_ROW)
 pmos_long = Block("pmos_long")
@@ -847,7 +845,7 @@ def build(path, levels=None, lanes=None, say=print):
     top.rect(MET4, spine_x["VDD"] - 0.3, y0, strap_right, y1)
     via3(top, spine_x["VDD"], (y0 + y1) / 2, 4)
     for x in strap_sources:
-        top.rect(MET4, rows_x + x - 0.3, offsets[0] + 1.6, rows_x + x + 0.3, y0)
+        top.rect(MET4, rows_x + x - 0.3, offsets[0] + 7.4, rows_x + x + 0.3, y0)
 
     # every finger draws half a unit's current from its source stripe, and the strap carries the sum of
     # what lies beyond each point
