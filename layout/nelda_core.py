@@ -404,9 +404,9 @@ matched.append((mirror, mirror.x))
 mirror_start = mirror.x
 mirror_span = mirror_array(mirror)
 
-# the sources of the mirror and its dummies rise through via stacks to a met4 comb, so they take no
-# track above the row. the comb's teeth cover the source stripes alone, because met4 over the gates
-# adds to vcp, which the phase margin of the ctat loop cannot spare
+# the sources of the mirror and its dummies rise through via stacks to a met4 strap above the row, so
+# they take no track there. each stripe gets one stack and a narrow tooth of the strap, because metal
+# beside the gates adds to vcp, which the phase margin of the ctat loop cannot spare
 def on_strap(pin):
     net, x, y, direction = pin
     return net == "VDD" and direction == "up" and x > mirror_start
@@ -418,6 +418,7 @@ for x in strap_sources:
     via1(mirror, x, 8.0)
     via2(mirror, x, 8.0, 2)
     via3(mirror, x, 8.0, 2)
+
 pmos = Block("pmos")
 place(pmos, "p", PMOS_ROW)
 pmos_long = Block("pmos_long")
@@ -520,8 +521,8 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
-# pairs of nets whose tracks never lie on neighbouring heights where their spans overlap: the bypass
-# pair couples onto the core output through the filter, and bd onto bdb slows the first inverter
+# the tracks of these pairs never lie on neighbouring heights where their spans meet. byp and bypb would
+# couple onto the core output past the filter, and bd onto bdb slows the timer's first inverter
 APART = [{"BD", "BDB"}, {"BYP", "VCORE"}, {"BYPB", "VCORE"}, {"BYP", "VT"}, {"BYPB", "VT"}]
 
 
@@ -703,9 +704,9 @@ def build(path, levels=None, lanes=None, say=print):
     spined = [net for net in spined if net not in ("BYP", "BYPB")] + ["BYP", "BYPB"]
     spine_x = {net: rows_x + 0.5 + k * PORT_PITCH for k, net in enumerate(PORTS)}
 
-    # spines whose heights do not overlap share a column; BYP and BYPB keep the last two columns. VCP
-    # and NA keep columns of their own with a free column on each side, because the phase margin of the
-    # ctat loop has almost nothing to spare for wiring capacitance on them
+    # spines whose heights do not overlap share a column. VCP and NA keep columns of their own with a
+    # free column on each side, because the phase margin of the ctat loop has almost nothing to spare
+    # for wiring capacitance on them. BD, a free column, BDB, BYP and BYPB take the last five columns.
     # a spine is taken to reach across the whole group of each of its tracks, so that packing a group
     # never brings two spines of one column together
     bands = {}
@@ -745,8 +746,8 @@ def build(path, levels=None, lanes=None, say=print):
         for low, high, net in column:
             spine_x[net] = rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
 
-    # the next packing takes each track's extent from this drawing, which is kept only if every
-    # height it shared holds tracks that do not meet
+    # the next packing starts from each track's extent in this drawing, and a drawing is kept only if
+    # no height holds two tracks that meet
     extents = {}
     for key, xs in spans.items():
         low, high = min(xs), max(xs)
@@ -837,8 +838,8 @@ def build(path, levels=None, lanes=None, say=print):
         top.cell.add(gdstk.Label(net, (snap(x), snap(outer_bottom + 0.4)), layer=MET2_PIN[0],
                                  texttype=MET2_PIN[1]))
 
-    # mirror source comb: a met4 bar over the channel above the row, fed at its left end by a met4 lead
-    # from the vdd spine, with a tooth down each source stripe
+    # mirror source strap: met4 over the channel above the row, fed from the vdd spine at its left end,
+    # with a tooth down each source stripe
     y0, y1 = offsets[0] + 10.5, offsets[0] + 13.5
     feed = rows_x + mirror_start - 0.5
     strap_right = rows_x + device_extent(mirror)[2]
@@ -879,7 +880,8 @@ if __name__ == "__main__":
     parser.add_argument("--out", default="build/gds/nelda_core.gds", type=pathlib.Path)
     out = parser.parse_args().out
 
-    # the packing moves the spines, and the spines the packing: repeat until a drawing packs to itself
+    # the first drawing sets the spine columns and the second packs the tracks against them. the loop
+    # ends once a drawing packs to itself
     levels, lanes = None, None
     for attempt in range(4):
         packed, lanes, valid = build(out, levels, lanes, say=lambda text: None)
