@@ -5,7 +5,7 @@ import gdstk
 
 from kit import (DIFF, GATE_Y, HEAD, LI, LICON, MCON, MET1, MET2, MET2_PIN, MET3, MET3_PIN, MET4, NPC, NSDM, NWELL, POLY,
                  PSDM, RING_WIDTH, RPM, SHEET, CUT, TAP, VIA1, VIA2, VIA3, Block, gate_capacitor, high_po_layers,
-                 mim, mos, place, resistor, ring, snap, strap, tap_strip, via1)
+                 mim, mos, place, resistor, ring, snap, strap, tap_strip, via1, via2, via3)
 
 STUB_WIDTH = 0.23
 TRACK_PITCH = 0.46
@@ -24,9 +24,6 @@ PORTS = ["EN", "VDD", "VSS", "IBP", "VCORE", "VG", "VX"]
 # the output leaves at the bottom edge next to the filter, and the code at the bottom edge below the tree
 BOTTOM_PORTS = ["VCORE"]
 TRIM = [f"TRIM{bit}" for bit in range(6)]
-
-# the mirror's source track is widened so that the far unit sees under 0.05 mV
-WIDE_TRACKS = {(0, "lower", "VDD"): 4.0}
 
 
 # resistor arrays
@@ -188,7 +185,7 @@ NMOS_MIDDLE_ROW = [
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
-    ("xbd", 2, 16, ["BD", "VSS"], "TD"),
+    ("xbc", 7.2, 12, ["VSS", "VSS"], "BD"),
 ]
 
 NMOS_BOTTOM_ROW = [
@@ -201,7 +198,7 @@ NMOS_BOTTOM_ROW = [
     ("xoffa", 0.42, 0.15, ["VSS", "NA"], "xctat.ENB"),
     ("xb1n xb2n", 0.42, 1, ["BDB", "VSS", "BYP"], ["BD", "BDB"]),
     ("xb3n", 0.42, 0.15, ["BYPB", "VSS"], "BYP"),
-    ("xbc", 7.2, 12, ["VSS", "VSS"], "BD"),
+    ("xbd", 2, 16, ["BD", "VSS"], "TD"),
 ]
 
 
@@ -402,9 +399,26 @@ def trim_tree():
 matched = []
 mirror = Block("mirror")
 place(mirror, "p", MIRROR_ROW)
-mirror.x = max(mirror.x, 27.0)
+mirror.x = max(mirror.x, 30.0)
 matched.append((mirror, mirror.x))
+mirror_start = mirror.x
 mirror_span = mirror_array(mirror)
+
+# the sources of the mirror and its dummies rise through via stacks to a met4 strap above the row, so
+# they take no track there. each stripe gets one stack and a narrow tooth of the strap, because metal
+# beside the gates adds to vcp, which the phase margin of the ctat loop cannot spare
+def on_strap(pin):
+    net, x, y, direction = pin
+    return net == "VDD" and direction == "up" and x > mirror_start
+
+
+strap_sources = sorted(x for net, x, y, direction in mirror.pins if on_strap((net, x, y, direction)))
+mirror.pins = [pin for pin in mirror.pins if not on_strap(pin)]
+for x in strap_sources:
+    via1(mirror, x, 8.0)
+    via2(mirror, x, 8.0, 2)
+    via3(mirror, x, 8.0, 2)
+
 pmos = Block("pmos")
 place(pmos, "p", PMOS_ROW)
 pmos_long = Block("pmos_long")
@@ -507,7 +521,38 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
-def build(path):
+# the tracks of these pairs never lie on neighbouring heights where their spans meet. byp and bypb would
+# couple onto the core output past the filter, bd onto bdb slows the timer's first inverter, and vcp
+# beside vbp takes about 0.04 deg off the phase margin of the ctat loop
+APART = [{"BD", "BDB"}, {"VCP", "VBP"}, {"BYP", "VCORE"}, {"BYPB", "VCORE"}, {"BYP", "VT"}, {"BYPB", "VT"}]
+
+
+def pack(nets, spans):
+    # first fit in order of the left ends: tracks of nets whose spans do not meet share a height
+    levels = []
+    for net in sorted(nets, key=lambda net: spans[net][0]):
+        low, high = spans[net]
+
+        def meets(level):
+            return any(low < spans[other][1] + 0.3 and spans[other][0] < high + 0.3 for other in level)
+
+        def near(level):
+            return any({net, other} in APART and low < spans[other][1] + 2.0 and spans[other][0] < high + 2.0
+                       for other in level)
+
+        for k, level in enumerate(levels):
+            neighbours = levels[max(k - 1, 0):k] + levels[k + 1:k + 2]
+            if not meets(level) and not any(near(other) for other in neighbours):
+                level.append(net)
+                break
+        else:
+            if levels and near(levels[-1]):
+                levels.append([])
+            levels.append([net])
+    return levels
+
+
+def build(path, levels=None, lanes=None, say=print):
     top = Block("nelda_core")
     count = len(rows)
 
@@ -521,6 +566,9 @@ def build(path):
     pair = ["BYP", "BYPB", "VSS", "VT"]
     upper[below_filter] = pair + [net for net in upper[below_filter] if net not in pair]
     # the channels inside the m1/m2 array get one height, so that its rows sit at one pitch
+    if levels is None:
+        levels = {(i, group): [[net] for net in nets[i]]
+                  for group, nets in (("upper", upper), ("lower", lower)) for i in range(count + 1)}
     padding = [0] * (count + 1)
     inside = [rows.index(row) for row in ARRAY_ROWS[1:]]
     most = max(len(upper[i]) + len(lower[i]) for i in inside)
@@ -538,22 +586,20 @@ def build(path):
         y = -(RING_WIDTH + 0.3)
         for i in range(count + 1):
             y -= MARGIN
-            for net in upper[i]:
+            for level in levels[(i, "upper")]:
                 y -= TRACK_PITCH
-                tracks[(i, "upper", net)] = y
+                for net in level:
+                    tracks[(i, "upper", net)] = y
             for index, side in ring_sides[i]:
                 # the rung below the last row keeps the tap space to the ring
                 y -= 1.0 if upper[i] or i < count else 2.0
                 ring_y[(index, side)] = y - RING_WIDTH / 2
                 y -= RING_WIDTH
             y -= 0.4 + padding[i]
-            for net in lower[i]:
-                # a wide track keeps the wide-metal space (0.28) to its neighbours
-                extra = WIDE_TRACKS.get((i, "lower", net), TRACK_WIDTH) - TRACK_WIDTH
-                extra += 0.3 if extra else 0
-                y -= TRACK_PITCH + extra / 2
-                tracks[(i, "lower", net)] = y
-                y -= extra / 2
+            for level in levels[(i, "lower")]:
+                y -= TRACK_PITCH
+                for net in level:
+                    tracks[(i, "lower", net)] = y
             y -= MARGIN + RUNG_ROOM
             if i < count:
                 x0, y0, x1, y1 = device_extent(rows[i])
@@ -659,16 +705,23 @@ def build(path):
     spined = [net for net in spined if net not in ("BYP", "BYPB")] + ["BYP", "BYPB"]
     spine_x = {net: rows_x + 0.5 + k * PORT_PITCH for k, net in enumerate(PORTS)}
 
-    # spines whose heights do not overlap share a column; BYP and BYPB keep the last two columns. VCP
-    # and NA keep columns of their own with a free column on each side, because the phase margin of the
-    # ctat loop has almost nothing to spare for wiring capacitance on them
+    # spines whose heights do not overlap share a column. VCP and NA keep columns of their own with a
+    # free column on each side, because the phase margin of the ctat loop has almost nothing to spare
+    # for wiring capacitance on them. BD, a free column, BDB, BYP and BYPB take the last five columns.
+    # a spine is taken to reach across the whole group of each of its tracks, so that packing a group
+    # never brings two spines of one column together
+    bands = {}
+    for (i, group, net), y in tracks.items():
+        low, high = bands.get((i, group), (y, y))
+        bands[(i, group)] = min(low, y), max(high, y)
+
     def height(net):
-        ys = [tracks[key] for key in groups.get(net, [])] + [y for n, tx, y in taps if n == net]
+        ys = [y for key in groups.get(net, []) for y in bands[key[:2]]] + [y for n, tx, y in taps if n == net]
         return min(ys) - 0.3, max(max(ys) + 0.3, min(ys) + 2.7)
 
     columns = [[], [(0, 0, "VCP")], [], [(0, 0, "NA")], []]
     for net in sorted(spined[:-2], key=lambda net: -height(net)[1]):
-        if net in ("VCP", "NA"):
+        if net in ("VCP", "NA", "BD", "BDB") or lanes:
             continue
         low, high = height(net)
         for column in columns:
@@ -678,14 +731,48 @@ def build(path):
                 break
         else:
             columns.append([(low, high, net)])
-    columns += [[(0, 0, "BYP")], [(0, 0, "BYPB")]]
+    columns += [[(0, 0, "BD")], [], [(0, 0, "BDB")], [(0, 0, "BYP")], [(0, 0, "BYPB")]]
+
+    # a packed drawing keeps the columns of the drawing it was packed from, so that the spans stay put
+    valid = True
+    if lanes:
+        columns = [[(*height(net), net) for net in lane] for lane in lanes]
+        for column in columns:
+            for low, high, net in column:
+                if any(other != net and not (high + 1.0 < other_low or other_high + 1.0 < low)
+                       for other_low, other_high, other in column):
+                    valid = False
+    lanes = [[net for low, high, net in column] for column in columns]
     for k, column in enumerate(columns):
         for low, high, net in column:
             spine_x[net] = rows_x + 0.5 + len(PORTS) * PORT_PITCH + k * SPINE_PITCH
 
+    # the next packing starts from each track's extent in this drawing, and a drawing is kept only if
+    # no height holds two tracks that meet
+    extents = {}
+    for key, xs in spans.items():
+        low, high = min(xs), max(xs)
+        if key[2] in spine_x:
+            low, high = min(low, spine_x[key[2]]), max(high, spine_x[key[2]])
+        extents[key] = (low - 0.35, high + 0.35)
+    packed = {}
+    for (i, group), current in levels.items():
+        nets = [net for level in current for net in level]
+        if (i, group) == (below_filter, "upper"):
+            # the shield order below the filter stays as it is
+            packed[(i, group)] = [[net] for net in nets]
+        else:
+            packed[(i, group)] = pack(nets, {net: extents[(i, group, net)] for net in nets})
+        for level in current:
+            for a in level:
+                for b in level:
+                    (a0, a1), (b0, b1) = extents[(i, group, a)], extents[(i, group, b)]
+                    if a < b and a0 < b1 + 0.3 and b0 < a1 + 0.3:
+                        valid = False
+
     lane = max(spine_x.values()) + SPINE_WIDTH / 2 - rows_x
     assert all(lane + 0.3 < x for row, x in matched), lane
-    print(f"spine lane: {lane:.1f} um, {len(columns)} columns for {len(spined)} nets")
+    say(f"spine lane: {lane:.1f} um, {len(columns)} columns for {len(spined)} nets")
 
     for key, xs in spans.items():
         y = tracks[key]
@@ -699,8 +786,7 @@ def build(path):
             for via in (cut - 0.9, cut):
                 top.rect(VIA2, via - 0.1, y - 0.1, via + 0.1, y + 0.1)
             low = cut - 0.2
-        width = WIDE_TRACKS.get(key, TRACK_WIDTH)
-        top.rect(MET2, low - 0.25, y - width / 2, high + 0.25, y + width / 2)
+        top.rect(MET2, low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
 
     # two vias on a stub wherever no other stub of the channel comes within a micron
     neighbours = {}
@@ -753,23 +839,32 @@ def build(path):
         top.cell.add(gdstk.Label(net, (snap(x), snap(outer_bottom + 0.4)), layer=MET2_PIN[0],
                                  texttype=MET2_PIN[1]))
 
-    # mirror source line: every finger draws half a unit's current from its source stripe, and the
-    # track carries the sum of what lies beyond each point
+    # mirror source strap: met4 over the channel above the row, fed from the vdd spine at its left end,
+    # with a tooth down each source stripe
+    y0, y1 = offsets[0] + 10.5, offsets[0] + 13.5
+    feed = rows_x + mirror_start - 0.5
+    strap_right = rows_x + device_extent(mirror)[2]
+    top.rect(MET4, spine_x["VDD"] - 0.3, y0, strap_right, y1)
+    via3(top, spine_x["VDD"], (y0 + y1) / 2, 4)
+    for x in strap_sources:
+        top.rect(MET4, rows_x + x - 0.3, offsets[0] + 7.4, rows_x + x + 0.3, y0)
+
+    # every finger draws half a unit's current from its source stripe, and the strap carries the sum of
+    # what lies beyond each point
     left, right = mirror_span
-    sources = sorted(x for net, x, y, channel, group in pins if (net, channel, group) == ("VDD", 0, "lower"))
-    feed = spine_x["VDD"]
-    width = WIDE_TRACKS[(0, "lower", "VDD")]
+    sources = [rows_x + x for x in strap_sources]
+    width = y1 - y0
     drop, drops, previous = 0.0, {}, feed
     for k, x in enumerate(sources):
         beyond = sum(mirror_current(rows_x, s, left, right) for s in sources[k:])
-        drop += SHEET[MET2] * (x - previous) / width * beyond
+        drop += SHEET[MET4] * (x - previous) / width * beyond
         drops[x] = drop
         previous = x
     inside = [drops[x] for x in sources if left + rows_x <= x <= right + rows_x]
-    print(f"mirror source track: {max(sources) - feed:.0f} um of met2, {width:g} um wide, "
-          f"{SHEET[MET2] * (max(sources) - feed) / width:.2f} ohm; at {UNIT_CURRENT * 1e6:.2f} uA a unit the "
-          f"mirror's sources sit {min(inside) * 1e3:.3f} to {max(inside) * 1e3:.3f} mV below the feed, "
-          f"{(max(inside) - min(inside)) * 1e3:.3f} mV apart")
+    say(f"mirror source strap: {strap_right - feed:.0f} um of met4, {width:g} um wide, "
+        f"{SHEET[MET4] * (strap_right - feed) / width:.2f} ohm; at {UNIT_CURRENT * 1e6:.2f} uA a unit the "
+        f"mirror's sources sit {min(inside) * 1e3:.4f} to {max(inside) * 1e3:.4f} mV below the feed, "
+        f"{(max(inside) - min(inside)) * 1e3:.4f} mV apart")
 
     top.cell.flatten()
     library = gdstk.Library("nelda_core", unit=1e-6, precision=1e-9)
@@ -777,10 +872,23 @@ def build(path):
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
     height = outer_top - outer_bottom
-    print(f"{path}: {outer_right:.1f} x {height:.1f} um, {outer_right * height:.0f} um2")
+    say(f"{path}: {outer_right:.1f} x {height:.1f} um, {outer_right * height:.0f} um2")
+    return packed, lanes, valid
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds/nelda_core.gds", type=pathlib.Path)
-    build(parser.parse_args().out)
+    out = parser.parse_args().out
+
+    # the first drawing sets the spine columns and the second packs the tracks against them. the loop
+    # ends once a drawing packs to itself
+    levels, lanes = None, None
+    for attempt in range(4):
+        packed, lanes, valid = build(out, levels, lanes, say=lambda text: None)
+        if valid and packed == levels:
+            break
+        levels = packed
+    else:
+        raise SystemExit("the track packing does not settle")
+    build(out, levels, lanes)
