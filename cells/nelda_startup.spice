@@ -39,23 +39,25 @@ xlsc SN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps
 xlip SK SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xlin SK SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* na start current: a ptat copy of about 10 uA at ss_cold, switched by sk, charges the 55 pF in about 4 us where m5 alone took 20 us
-xlka NKA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* na start current: a ptat copy of about 15 uA at ss_cold, switched by sk, charges the 55 pF in about 3 us where m5 alone took 20 us;
+* twice that overshoots na and starts no sooner
+xlka NKA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xlkb NA SK NKA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * filter bypass: bd sits at vdd while disabled and while the loop starts, then a replica of r3's current
-* (one ptat and two ctat shares at 0.5 % of a unit) discharges it, so the release moves by 15 % with the
-* supply and little with process and temperature, where the ptat copy alone varied by 1.9 times
-* the replica devices are 20 um2 or more, because a 1 mV offset moves a weak-inversion current by 3 to 4 %
+* (one ptat and two ctat shares) discharges it, so the release moves by 15 % with the supply and little with
+* process and temperature, where the ptat copy alone varied by 1.9 times
+* the stacks on vbp are 20 um2 to hold their offset down; those on vcp are 5 um2, because their gate load on vcp
+* slowed the ctat loop's start and so the output on the 10 us supply ramp
 xtp1 TP1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xtp2 TD VBP TP1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xtc1 TC1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xtc2 TD VCP TC1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtc1 TC1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xtc2 TD VCP TC1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xtd TD TD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbd BD TD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbe BD EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xbk BD SK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xbc VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=12 as=2.088 ad=2.088 ps=14.98 pd=14.98
+xbc VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=9.4 l=12 as=2.726 ad=2.726 ps=19.38 pd=19.38
 
 * three inverters give byp and its complement sharp edges one gate delay apart
 xb1p BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -143,7 +143,7 @@ PMOS_ROW = [
     ("xctat.xoffp", 0.42, 0.15, ["VDD", "VCP"], "EN"),
     ("xtp1 xtp2", 0.5, 20, ["VDD", None, "TD"], "VBP"),
     ("xlip", 0.42, 1, ["SK", "VDD"], "SN"),
-    ("xlka", 4, 1, ["VDD", "NKA"], "VBP"),
+    ("xlka", 6, 1, ["VDD", "NKA"], "VBP"),
     ("xlkb", 1, 0.15, ["NKA", "NA"], "SK"),
     ("xbe", 0.42, 0.15, ["VDD", "BD"], "EN"),
     ("xbk", 0.42, 0.15, ["BD", "VDD"], "SK"),
@@ -154,7 +154,7 @@ PMOS_ROW = [
 # long devices
 PMOS_LONG_ROW = [
     ("xmnl1 to xmnl4", 0.42, 20, ["VDD", None, None, None, "VNC"], ["xptat.ENB", "VSS", "VSS", "VSS"]),
-    ("xtc1 xtc2", 1, 20, ["VDD", None, "TD"], "VCP"),
+    ("xtc1 xtc2", 0.5, 10, ["VDD", None, "TD"], "VCP"),
     ("xls1", 0.42, 8, ["SN", "VDD"], "VBP"),
 ]
 
@@ -185,7 +185,7 @@ NMOS_MIDDLE_ROW = [
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
     ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
-    ("xbc", 7.2, 12, ["VSS", "VSS"], "BD"),
+    ("xbc", 9.4, 12, ["VSS", "VSS"], "BD"),
 ]
 
 NMOS_BOTTOM_ROW = [
@@ -205,9 +205,11 @@ NMOS_BOTTOM_ROW = [
 # trim string and tree
 
 STRING_PITCH = 2.01
-STRING_Y = 4.9
-LEVEL_Y = [1.02 + k * TRACK_PITCH for k in range(6)]
-JOG_Y = 4.3
+SWITCH_W = 1.68
+RAISE = SWITCH_W - 0.42
+STRING_Y = 4.9 + RAISE
+LEVEL_Y = [1.02 + RAISE + k * TRACK_PITCH for k in range(6)]
+JOG_Y = 4.3 + RAISE
 BITS = 6
 
 
@@ -267,7 +269,7 @@ def trim_tree():
             low = tap_net(2 * k) if level == 0 else f"N{level}_{2 * k}"
             high = tap_net(2 * k + 1) if level == 0 else f"N{level}_{2 * k + 1}"
             out = "VT" if level == BITS - 1 else f"N{level + 1}_{k}"
-            mos(tree, "n", 0.42, 0.15, [low, out, high], [f"TRIMB{level}", f"TRIM{level}"])
+            mos(tree, "n", SWITCH_W, 0.15, [low, out, high], [f"TRIMB{level}", f"TRIM{level}"])
             stripes[place] = (level, low, out, high)
     tree.pins = string_pins + [pin for pin in tree.pins if pin[3] == "down"]
 
@@ -278,12 +280,12 @@ def trim_tree():
         for x, net in ((c - 0.44, low), (c, out), (c + 0.44, high)):
             if level == 0 and net != out:
                 tap = tap_x[2 * (place // 2) + (net == high)]
-                tree.rect(MET1, x - 0.115, 0.42, x + 0.115, JOG_Y + 0.1)
+                tree.rect(MET1, x - 0.115, SWITCH_W, x + 0.115, JOG_Y + 0.1)
                 tree.rect(MET1, min(x, tap) - 0.115, JOG_Y - 0.1, max(x, tap) + 0.115, JOG_Y + 0.1)
                 continue
             track = BITS - 1 if net == "VT" else int(net[1]) - 1
             y = LEVEL_Y[track]
-            tree.rect(MET1, x - 0.115, 0.42, x + 0.115, y + 0.16)
+            tree.rect(MET1, x - 0.115, SWITCH_W, x + 0.115, y + 0.16)
             via1(tree, x, y)
             ends.setdefault(net, []).append(x)
     right = 63 * STRING_PITCH + 0.6

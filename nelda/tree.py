@@ -9,7 +9,8 @@ BEGIN = "* trim string and tree, typed out by nelda/tree.py"
 END = "* end of trim string and tree"
 
 STRING_LENGTH = 1.3
-SWITCH = "w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
+SWITCH = "w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94"
+INVERTER = "w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
 
 
 def tap(k):
@@ -29,8 +30,8 @@ def section():
 
     lines.append("* complements of the code")
     for bit in range(BITS):
-        lines.append(f"xtb{bit}p TRIMB{bit} TRIM{bit} VDD VDD sky130_fd_pr__pfet_01v8 {SWITCH}")
-        lines.append(f"xtb{bit}n TRIMB{bit} TRIM{bit} VSS VSS sky130_fd_pr__nfet_01v8 {SWITCH}")
+        lines.append(f"xtb{bit}p TRIMB{bit} TRIM{bit} VDD VDD sky130_fd_pr__pfet_01v8 {INVERTER}")
+        lines.append(f"xtb{bit}n TRIMB{bit} TRIM{bit} VSS VSS sky130_fd_pr__nfet_01v8 {INVERTER}")
 
     for level in range(BITS):
         lines.append(f"* tree level {level}, trim{level}")
