@@ -21,7 +21,7 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 
 .control
 set num_threads=1
-tran 20n 120u
+tran 100n 120u
 meas tran isup avg i(vsup) from=100u to=120u
 meas tran vref_iq avg v(vref) from=100u to=120u
 let idd_ua = -isup*1e6

@@ -21,7 +21,7 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 
 .control
 set num_threads=1
-tran 20n 120u
+tran 100n 120u
 meas tran isup_off avg i(vsup) from=100u to=120u
 meas tran vref_off avg v(vref) from=100u to=120u
 meas tran vcore_off avg v(xdut.vcore) from=100u to=120u

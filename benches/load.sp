@@ -32,7 +32,7 @@ xdac2 vref2 0 vin smp 0 0 0 0 0 0 sar_dac
 .control
 set num_threads=1
 save vref1 vref2
-tran 20n 120u
+tran 100n 120u
 meas tran hi_before avg v(vref1) from=95u to=100u
 meas tran hi_after avg v(vref1) from=115u to=120u
 meas tran lo_before avg v(vref2) from=95u to=100u

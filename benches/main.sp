@@ -14,7 +14,7 @@ xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 
 .control
 set num_threads=1
-tran 20n 250u
+tran 100n 250u
 meas tran vref_hi avg v(vref) from=95u to=100u
 meas tran vcore_hi avg v(xdut.vcore) from=95u to=100u
 meas tran vref_lo avg v(vref) from=245u to=250u

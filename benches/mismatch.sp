@@ -21,7 +21,7 @@ xdac vref 0 vin smp 0 0 0 0 0 0 sar_dac
 
 .control
 set num_threads=1
-tran 20n 100u
+tran 100n 100u
 meas tran vref_avg avg v(vref) from=95u to=100u
 meas tran vcore_avg avg v(xdut.vcore) from=95u to=100u
 * Nets inside the drawn core go by their names in its flat extraction (xdut.xcore.xptat_sr1 for sr1 of
