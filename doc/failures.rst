@@ -310,3 +310,34 @@ The first redraw with the trim string and tree, the interdigitated mirror and th
 - Antenna violations on TRIM4 and TRIM5 (ratios 424 and 565 against 400, few gates and about 150 um of met2 each) and on BYPB (one 0.5 x 0.15 um gate, met3 ratio 4,444 against 2,721). Each gate's piece of track now joins the rest one metal higher.
 - DRC: npc spacing between the gate heads of neighbouring fingers, implant gaps under 0.38 um, the 4 um VDD track's wide-metal spacing, same-net via pads 0.12 um apart and a tap strip 0.25 um from the ring.
 - BYP coupled 4.08 fF onto VCORE from the neighbouring track below the filter. The tracks now run BYP, BYPB, VSS, VT and then VCORE, and BYP couples 0.23 fF and BYPB 0.41 fF.
+
+Core redraw for the trim, later floorplans
+------------------------------------------
+
+Three more floorplans followed the first (all LVS, DRC and antenna clean, areas as ``signoff run signoff/nelda_core.toml`` reports them):
+
+- R1 folded into twelve units of 2 x 97.5 um beside the resistor and filter rows, and spines whose heights do not overlap sharing lane columns: 198.3 x 267.7 um, 53,203 um². The width was still set by the NMOS rows beside the CTAT gate block. The first version of it failed DRC, with the left region ring 0.5 um from the outer ring and the last rung too close to the bottom ring.
+- The timer's NMOS devices moved to the top NMOS row, so the M1/M2 array starts 9.3 um further left: 188.7 x 267.7 um, 50,636 um². Every net still had one met2 track in each of nine channels, every track running back to the lane, which took about 97 um of the height.
+- Tracks of different nets sharing a height wherever their spans do not meet, and the mirror's sources on a met4 strap: 186.0 x 257.8 um, 48,064 um². Each band is as tall as its largest block (the CTAT gate block sets 67.4 um and R1 103.3 um), so the tracks saved beside them only became padding. The outlines of the blocks alone add up to 31,610 um², which leaves 4,400 um² under the limit for every channel, lane and ring.
+
+The faults met on the way: spine columns chosen from the packed heights moved the spans and never settled (the level count swung between 111 and 116 over eight rounds), so the columns are now fixed first; single 0.4 x 0.4 um via pads on the mirror's source stripes broke the met3 minimum area; three via stacks on every source stripe added 7.2 fF from VCP to VDD and took pm_ctat to 60.02 deg; and the mirror contact fault described two vias where the drawing has room for one. Row core_area is listed as missed, with these floorplans recorded.
+
+Delay node beside its inverter's output
+---------------------------------------
+
+In the second floorplan the bypass opened 31.3 to 35.4 us after the enable edge at tt on the extraction, against 27.0 to 30.5 us on the schematic, and 35.4 us is past the 35 us that the start-up allows. BD ran beside BDB, its first inverter's output, for most of its length (31 fF in the extraction). The inverter's gain turns that into a large capacitance just as BD crosses the threshold, and taking the one capacitor out of a copy of the extraction moved the release from 35.4 to 34.0 us. The rest came from the drawn wiring on BD and SK. The drawing now keeps BD and BDB apart (6.4 fF), and the timer capacitor was set against the drawn core.
+
+BYP beside VT
+-------------
+
+In the first floorplan the bypass stepped VREF by 0.46 to 0.72 mV at tt on the extraction, although BYP and BYPB coupled only 0.23 and 0.41 fF onto VCORE. BYP also ran beside VT, the tree's output, with 6.2 fF. VT and VCORE are joined through the switch while BYP falls through its first 0.8 V, so that charge (about 5 fC) reached CF all the same. With BYP kept off VT (0.09 fF) the step is 0.03 to 0.08 mV.
+
+Ten-bit settling with the tree in the charging path
+---------------------------------------------------
+
+With the trim in place the 10 us supply ramp settled in 25.8 us at ss_cold and 1.62 V on the extraction (in CI, against 25 us), where it was 24.75 us before. Three causes were found in scratch runs of the ramp at that corner. CF now charges through the selected path of the tree, whose six 0.42 um switches add about 36 kohm at ss_cold and -40 C, and VCORE lagged VR3's tap by 32 mV early in the start (0.28 us at the end on the schematic). The replica's 40 um² of PMOS gate on VCP slowed the CTAT loop's start (0.13 us). The drawn core's wiring added 0.4 to 0.7 us, against 0.18 us before. The tree's switches are now 1.68 um wide, the replica's devices on VCP 0.5 x 10 um, and the start current into NA 15 uA in place of 10 uA at ss_cold (W = 6 um, which gave 24.67 us on the schematic where W = 8 um gave 24.87 us, because NA then overshot). The ramp settles in 24.75 us again on the extraction.
+
+Trim search by code changes
+---------------------------
+
+Each change of the trim code, by an operating point after ``alter`` or a step of a ``.dc`` sweep of the code source, failed direct Newton and fell back to gmin stepping (650 to 750 iterations against 75 for the first operating point), and the cause was not found. A sweep of all 64 codes took 37 s and a trim sample 54 s at tt. The search now visits eight codes by successive approximation (21 s a sample on the schematic), and the sweep of all codes runs only in trim_codes, once per corner. Two slips were met in the bench itself: ``<`` in a ``.control`` expression was read as an input redirection, so the search measured one code twice (the expressions use ``lt``, ``le`` and ``ge``), and a settling time measured against VREF at the end of the run, still 0.07 mV short, read 61 us for a one-step change where the operating point of the new code gives 70 us.
