@@ -261,7 +261,22 @@ def code_pins():
 
 
 def nodeset_line(nodesets):
-    return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in nodesets.items())
+    """Node sets held in parameters guess0, guess1 ..., so that a later op can start from an earlier one's solution."""
+    values = " ".join(f"guess{k}={value:.6g}" for k, value in enumerate(nodesets.values()))
+    sets = " ".join(f"v({net})={{guess{k}}}" for k, net in enumerate(nodesets))
+    return f".param {values}\n.nodeset {sets}"
+
+
+def keep_solution(nodesets):
+    """Carry the last op's node voltages into the node sets of the ops after the next reset.
+
+    With the whole circuit's node sets alone, an op after reset could land on the zero-current state while
+    the first op of the same block run held the running state (ff_hot, 55 C, with the kick held on).
+    """
+    lines = []
+    for k, net in enumerate(nodesets):
+        lines += [f"let solved{k} = v({net})", f"alterparam guess{k} = $&solved{k}"]
+    return lines
 
 
 def block_body(nodesets):
@@ -275,6 +290,7 @@ def block_deck(setup, temp, nodesets, taps=False):
         "let i10 = @m.xsum.xm10c.msky130_fd_pr__pfet_01v8[id]",
         "let i11 = @m.xsum.xm11c.msky130_fd_pr__pfet_01v8[id]",
         "wrdata core.dat v(xptat.sr1) v(vg) v(vcore) v(xsum.vr3) i10 i11",
+        *keep_solution(nodesets),
         *force_input(temp),
         "wrdata buffer_hi.dat v(inp) v(fb) v(vref) v(xptat.sr1)",
         "alterparam range = 0",

@@ -188,7 +188,19 @@ CHANGES = {"step": (trim.MIDDLE, trim.MIDDLE + 1, STEP_STOP), "range": (0, trim.
 
 
 def codes_deck(setup, nets):
-    control = code_sweep(nets)
+    return deck(f"nelda trim codes at {trim.TEMP:g} C and {trim.VDD:g} V", setup.includes(True), body(nets),
+                code_sweep(nets))
+
+
+# the codes that the settling runs start and end at
+ENDS = sorted({code for before, after, stop in CHANGES.values() for code in (before, after)})
+
+
+def settle_deck(setup, nets):
+    control = [set_temperature()] + trial_vectors(len(ENDS))
+    for index, code in enumerate(ENDS):
+        control += measure_code(nets, index, code)
+    control += write_trials("ends.dat")
     for name, (before, after, stop) in CHANGES.items():
         control += step_params(before, after) + [
             "reset",
@@ -197,8 +209,8 @@ def codes_deck(setup, nets):
             f"tran {TRAN_STEP:g} {stop:g}",
             f"wrdata {name}.dat v(vref) v({nets['vr1']})",
         ]
-    return deck(f"nelda trim codes at {trim.TEMP:g} C and {trim.VDD:g} V", setup.includes(True), body(nets),
-                control)
+    return deck(f"nelda trim code changes at {trim.TEMP:g} C and {trim.VDD:g} V", setup.includes(True),
+                body(nets), control)
 
 
 # checks of a run
@@ -330,8 +342,8 @@ def codes(setup):
     conditions(setup)
     nets = core_nets(setup.netlist.read_text())
     folder = setup.folder / "codes"
-    log = spice.run(codes_deck(setup, nets), folder, outputs=["codes.dat", "step.dat", "range.dat"])
-    spice.check_temperatures(log, trim.TEMP, trim.CODES + len(CHANGES), "trim codes", TrimBenchError)
+    log = spice.run(codes_deck(setup, nets), folder, outputs=["codes.dat"])
+    spice.check_temperatures(log, trim.TEMP, trim.CODES, "trim codes", TrimBenchError)
 
     vref = read_codes(folder)
     largest, least = step_figures(vref)
@@ -341,12 +353,27 @@ def codes(setup):
         "trim_step_min_pct": least,
         "trim_range_lo_pct": below,
         "trim_range_hi_pct": above,
+    }
+
+
+def settle(setup):
+    conditions(setup)
+    nets = core_nets(setup.netlist.read_text())
+    folder = setup.folder / "settle"
+    log = spice.run(settle_deck(setup, nets), folder, outputs=["ends.dat", "step.dat", "range.dat"])
+    spice.check_temperatures(log, trim.TEMP, len(ENDS) + len(CHANGES), "trim code changes", TrimBenchError)
+
+    codes, values = read_trials(folder / "ends.dat", len(ENDS))
+    if codes.tolist() != ENDS:
+        raise TrimBenchError(f"the code changes' operating points ran the codes {codes.tolist()}, not {ENDS}")
+    vref = dict(zip(ENDS, values))
+    return {
         "settle_step_us": settle_after_change(folder, nets, "step", vref) * 1e6,
         "settle_range_us": settle_after_change(folder, nets, "range", vref) * 1e6,
     }
 
 
-BENCHES = {"search": search, "codes": codes}
+BENCHES = {"search": search, "codes": codes, "settle": settle}
 
 
 def main(argv=None):

@@ -340,7 +340,13 @@ def test_core_check_window():
 
 def test_node_sets_carry_every_value():
     line = model.nodeset_line({"vbn": 0.5, "xptat.sr1": 0.0677})
-    assert line == ".nodeset v(vbn)=0.5 v(xptat.sr1)=0.0677"
+    assert line == ".param guess0=0.5 guess1=0.0677\n.nodeset v(vbn)={guess0} v(xptat.sr1)={guess1}"
+
+
+def test_later_ops_start_from_the_block_solution():
+    lines = model.keep_solution({"vbn": 0.5, "xptat.sr1": 0.0677})
+    assert lines == ["let solved0 = v(vbn)", "alterparam guess0 = $&solved0",
+                     "let solved1 = v(xptat.sr1)", "alterparam guess1 = $&solved1"]
 
 
 # block runs into the model's parameters
@@ -425,7 +431,11 @@ def test_node_sets_reach_the_block_deck(setup, monkeypatch):
 
     lines = [line for line in captured[0].splitlines() if line.startswith(".nodeset")]
     assert len(lines) == 1
-    written = dict(pair.split("=") for pair in lines[0].split()[1:])
+    guesses = {}
+    for line in captured[0].splitlines():
+        if line.startswith(".param guess"):
+            guesses.update(pair.split("=") for pair in line.split()[1:])
+    written = {key: guesses[value.strip("{}")] for key, value in (pair.split("=") for pair in lines[0].split()[1:])}
     assert len(written) == len(setup.nets())
     for net, block in setup.nets().items():
         expected = float(np.interp(-40.0, whole["temp-sweep"], whole[f"v({net})"]))
@@ -506,3 +516,12 @@ def test_header_temperature(setup, tmp_path):
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     with pytest.raises(model.ModelError, match="sets no .temp"):
         setup.temperature()
+
+
+def test_block_deck_keeps_its_first_solution_before_the_reset(setup):
+    text = model.block_deck(setup, 27.0, {"vbn": 0.5, "vcp": 0.7})
+    control = text.split(".control")[1].splitlines()
+    first_reset = control.index("reset")
+    assert control.index("alterparam guess0 = $&solved0") < first_reset
+    assert control.index("alterparam guess1 = $&solved1") < first_reset
+    assert control.index("let solved0 = v(vbn)") > control.index("op")
