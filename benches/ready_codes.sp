@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vref1 vref2
-tran 20n 330u
+tran 50n 330u
 let vref_low = v(vref1)
 let vref_high = v(vref2)
 wrdata ready_codes.txt vref_low vref_high

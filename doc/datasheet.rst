@@ -1,7 +1,7 @@
 nelda-ref voltage reference
 ===========================
 
-nelda-ref is a MOS-only current-mode voltage reference for the 10-bit SAR ADC of a low-power receiver on SKY130 (sky130A, nfet_01v8 and pfet_01v8). A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a core voltage of 0.45 V. An RC low-pass of 3.0 Mohm into 22 pF carries it to VCORE. A two-stage buffer gains VCORE by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling, which feeds the ADC's capacitive DAC. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D), moved to SKY130 and given a buffer, a range pin and an enable pin. There is no trim. Every figure below is taken before trim.
+nelda-ref is a MOS-only current-mode voltage reference for the 10-bit SAR ADC of a low-power receiver on SKY130 (sky130A, nfet_01v8 and pfet_01v8). A sub-threshold ΔVGS pair sets a PTAT current across R1, the VGS of a sub-threshold device held by a feedback loop sets a CTAT current across R2, and both are mirrored into R3 to give a core voltage of 0.45 V. An RC low-pass of 3.0 Mohm into 22 pF carries it to VCORE. A two-stage buffer gains VCORE by 2 (0.9 V range) or 4/3 (0.6 V range) into about 1 nF of on-chip decoupling, which feeds the ADC's capacitive DAC. The technique follows Ma Yue, "A 46.468 μW Low-Power Bandgap Voltage Reference" (sections II.B to II.D), moved to SKY130 and given a buffer, a range pin, an enable pin and a six-bit trim of R3. Every figure below is taken before trim, at the middle code 100000, unless it says otherwise.
 
 .. code-block:: text
 
@@ -29,7 +29,7 @@ Each figure names its source:
 - schematic: a run of block schematics only (the core's four blocks wired as in nelda_core for rows kick, iptat and core_headroom).
 - model: ``nelda/model.py``, from block runs of the schematics at the same corner.
 
-Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit 578253c, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
+Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit be23bac, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
 
 Pins
 ----
@@ -53,11 +53,14 @@ Pins
    * - RANGE
      - input
      - 1 selects the 0.9 V range (gain 2), 0 the 0.6 V range (gain 4/3)
+   * - TRIM0 to TRIM5
+     - input
+     - trim code of R3, binary, TRIM5 the most significant; 100000 is the untrimmed middle code
    * - VREF
      - output
      - reference into the on-chip decoupling and the ADC's DAC
 
-EN and RANGE are CMOS levels of VDD. Each block makes its own complement with one inverter, so the IP contains no logic.
+EN, RANGE and TRIM0 to TRIM5 are CMOS levels of VDD. Each block makes its own complement with one inverter, so the IP contains no logic. The part keeps no trim code of its own: the six bits stored at the `production trim <trim.rst>`_ must be driven onto the TRIM pins whenever EN is high.
 
 Operating conditions
 --------------------
@@ -395,7 +398,52 @@ VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT 
 Start-up, enable and range
 --------------------------
 
-After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (about 0.23 V at ss_cold and 0.3 V at tt) and pauses there for at most 3.5 us (less than 1 us at ff_hot). While VX lies more than about 100 mV under M6's VGS, a second sense node in nelda_startup switches a start current of about 10 uA (a PTAT copy) into NA, the CTAT loop's 55 pF, which carries NA to its operating point in about 4 us where M5's 1.2 uA alone took 10 to 20 us. The start current stops once VX has risen that far, 6.5 to 10.7 us after the EN edge, and the output climbs to its final value. During start-up the filter resistor RF is bypassed, so that R3 charges CF directly (65 kohm into 22 pF), and the bypass opens 17 to 36 us after the start current stops (23 to 47 us after the EN edge), long after VR3 has settled. EN low closes the bypass again, so CF follows R3 to VSS. At ss_cold and 1.62 V the last 2 us of a start are set by the buffer slewing the 1 nF decoupling at about 64 mV/us. The kick's current 40 us after the enable edge is at most 5.0e-8 % of the core current (row kick, schematics of the core's blocks). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.29 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
+After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (about 0.23 V at ss_cold and 0.3 V at tt) and pauses there for a few microseconds. While VX lies more than about 100 mV under M6's VGS, a second sense node in nelda_startup switches a start current of about 15 uA at ss_cold (a PTAT copy) into NA, the CTAT loop's 55 pF, and the output then climbs to its final value. During start-up the filter resistor RF is bypassed by a switch from the trim tree's output VT to VCORE, so that CF charges to the trimmed tap through the tree (65 kohm of R3 and about 9 kohm of switches into 22 pF). EN low closes the bypass again. At ss_cold and 1.62 V the last 2 us of the 1 % settling are set by the buffer slewing the 1 nF decoupling at about 64 mV/us. The kick's current 40 us after the enable edge is at most 5.1e-8 % of the core current (row kick, schematics of the core's blocks). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.28 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
+
+The bypass opens when a delay node, preset to VDD while the CTAT loop starts, has been discharged by a replica of R3's current (one PTAT and two CTAT shares), and three inverters drive the switch and, a gate delay later, a half-size dummy on the VCORE side that takes back the switch's charge. The replica depends on the corner only through the high-po sheet resistance, so the release moves mostly with the supply. VREF is ready for a 10-bit conversion when it stays within a quarter LSB (0.22 mV on the 0.9 V range) of its value 310 us after the edge. In every start of run A it is ready before the bypass opens, and the release moves it by less than 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 16
+
+   * - start from the EN edge, supply steady, both supplies (bench startup)
+     - minimum
+     - typical
+     - maximum
+     - unit
+     - row (limit)
+   * - VREF within 1 % of final
+     - 12.9
+     - 14.1 to 15.4
+     - 16.6
+     - us
+     - startup_en (50), quick_startup_en (25)
+   * - VREF within 0.22 mV of final, middle code
+     - 18.7
+     - 20.5 to 22.0
+     - 22.5
+     - us
+     - adc_ready (50)
+   * - VREF within 0.22 mV of final, codes 000000 and 111111
+     - 18.4
+     - 20.3 to 21.9
+     - 22.5
+     - us
+     - adc_ready_codes (50)
+   * - filter bypass opens
+     - 24.8
+     - 27.0 to 29.8
+     - 29.8
+     - us
+     - bypass_release (35)
+   * - step of VREF when the bypass opens
+     - 0.027
+     - 0.030 to 0.069
+     - 0.076
+     - mV
+     - bypass_step (0.1)
+
+All figures are from the extracted core in run A, at both supply ends of every corner. The latest ready time falls at ss_cold and 1.62 V, the latest release at tt and 1.98 V, and the largest step at ff_hot and 1.98 V.
 
 .. image:: startup.png
 

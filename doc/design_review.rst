@@ -247,3 +247,79 @@ Once every row of the specification was met, the landed IP was read again: the c
      - Noise budgeted by block. RF and CF leave the core and filter at 56 uV rms at tt. The buffer's loads are three series units of w = 1, l = 2 um, and its divider is four 25.8 kohm units, which leave the buffer at 54 uV rms. The noise bench prints each group's share in uV.
      - rows noise_hf and noise_lf (bench noise, .noise estimates), row noise_estimate
      - 73.4 to 80.8 uV rms from 10 Hz to 1 MHz and 35.3 to 35.8 uV rms from 0.1 to 10 Hz
+
+Review of the filtered core and the orders that follow it
+---------------------------------------------------------
+
+The landed core with its filter (commit c223c87) was read again with the orders for the trim, the buffer and the macro, and the cases below came out of that reading. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit be23bac, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR4-6
+     - The core's matching was weaker than its netlist's reasons: the mirror drawn as units in sequence, no dummies round the M1/M2 array, the mirror's sources on one 0.3 um met2 line fed from one end, spines over matched units, single vias, and 39 % of the area covered by devices.
+     - medium
+     - The core is redrawn from the shared unit devices of layout/kit.py. The mirror is one interdigitated, common-centroid row of finger pairs with a dummy at each end, its sources on a 3 um met4 strap, and a dummy finger closes each row of the M1/M2 array. No dummy rows lie above or below that array, and connections keep one via where a neighbour leaves no room for two. The area target of 36,000 um² was not reached in four floorplans (doc/failures.rst).
+     - row core_area in signoff/nelda_core.toml (pending, with the floorplans recorded); LVS and every row on the extraction; the strap drop printed by the layout script
+     - 48,206 um² against 36,000 um²; sources 0.006 to 0.024 mV below the feed at 3.08 uA a unit
+   * - DR5-1
+     - A post-trim accuracy of 4.5 mV cannot hold at ss_cold, because the trim leaves the zero-slope temperature near 85 C there and the -40 C end sits about 4.7 mV above the 27 C value.
+     - high
+     - The trim scales R3 alone, so the post-trim rows follow each corner's box TC: 4.5 mV at tt and 9 mV at ss_cold and ff_hot, each trimmed at 27 C and 1.8 V and swept from -40 to 85 C at 1.62 and 1.98 V.
+     - rows trim_accuracy (30 samples at tt) and trim_accuracy_corners (10 samples at ss_cold and ff_hot), bench trim
+     - at most 4.10 mV at tt and 7.29 mV at ss_cold
+   * - DR5-4
+     - The trim rows could not enforce the circuit: the step row allowed 0.05 %, no row checked the ±4 % range, and one row cannot hold two sample counts.
+     - medium
+     - Rows trim_step and trim_step_min hold every step between adjacent codes within 0.1 to 0.2 % of VREF, rows trim_range and trim_range_hi hold the range ends at 4 % or more, and each sampled row has a tt row and a _corners row. The planted fault trim_swapped_levels (two tree levels' controls swapped, in the schematic and the drawn core) is caught by trim_step.
+     - bench trim_codes at every corner; fault trim_swapped_levels
+     - steps 0.148 to 0.164 %, range -4.97 to +4.82 % or wider; the fault gives steps of -0.163 to 0.327 %
+   * - DR6-1
+     - When the filter's bypass opened, 22 to 50 us after EN, VREF on the extracted core stepped by -0.38 to -0.54 mV and recovered with RF x CF = 66 us, so it stayed more than a quarter LSB from its final value until about 70 us after EN.
+     - high
+     - A dummy switch of half the bypass switch's width on the VCORE side, driven by BYPB one gate delay after BYP falls; BYP and BYPB drawn as a pair clear of VCORE and VT (0.25 and 0.28 fF onto VCORE, 0.09 and 0.06 fF onto VT); the release timed by a replica of R3's current, 25 to 30 us after EN. Three attempts at the timer and two couplings met in the drawing are in doc/failures.rst.
+     - rows adc_ready, bypass_release and bypass_step at both supply ends of every corner (bench startup, 310 us past the edge)
+     - ready 18.7 to 22.5 us; release 24.8 to 29.8 us; step 0.027 to 0.076 mV
+   * - DR6-2
+     - The mirror's sources hung on one 0.3 um met2 track of 164 um, so the far unit sat 0.73 mV below the near one at the ff_hot PTAT current, about a 1 % copy error between the ends that the extraction cannot show.
+     - medium
+     - The sources rise through a via stack each to a 3 um met4 strap over the row, fed from the VDD spine, and the units are interdigitated so that the residual gradient cancels.
+     - the drop by calculation, printed by layout/nelda_core.py
+     - 0.006 to 0.024 mV below the feed, 0.018 mV apart
+   * - DR6-3
+     - layout/nelda_core.py had grown to 759 lines with its own primitives, and three more layout scripts are planned.
+     - low
+     - layout/kit.py holds the kit's layers, sheet and via resistances and the unit devices (finger pairs, resistor units, the gate-capacitor unit used by both the CTAT and the filter capacitors, MIM, tap strips, guard rings, via stacks). The core's script keeps its floorplan and wiring.
+     - ``make layout``; LVS and DRC in signoff/nelda_core.toml
+     - clean
+   * - DR6-4
+     - The kit's MOS models leave out gate leakage (igcmod = igbmod = 0), while CF's 3,200 um² of thin gate sits at VCORE behind 3 Mohm and Cc's 6,000 um² at NA.
+     - low
+     - Bounded by calculation in the datasheet's list of what is not verified.
+     - —
+     - 0.2 fA through RF (0.6 nV at VCORE) with BSIM4's own tunnelling coefficients
+   * - DR6-6
+     - With the trim, a bypass across VR3 and VCORE would charge CF to the untrimmed top of R3, and VREF would move by up to the whole trim range when it opens.
+     - high
+     - The bypass spans RF alone, from the tree's output VT to VCORE, so CF charges to the trimmed tap.
+     - row adc_ready_codes at codes 000000 and 111111 (bench ready_codes)
+     - 18.4 to 22.5 us
+   * - DR7-4
+     - The trim as first ordered would have broken the 30-minute budget, with a search, two sweeps and a whole-range code step in every one of about 50 samples.
+     - medium
+     - A sample holds the search (eight operating points by successive approximation) and two temperature sweeps. The sweep of all 64 codes runs once per corner in trim_codes, and the code-change settling once per corner in trim_settle. Benches that average a settled output use a 100 ns step.
+     - the README's budget table; ``.ci/run`` time
+     - see the README's CI time
+   * - DR7-5
+     - The bypass opened 47 to 50 us after EN at ss_cold, so a release once VR3 is within 0.1 mV would leave up to 0.2 mV at VREF, decaying with 66 us, past the 50 us of adc_ready.
+     - medium
+     - The release follows the replica timer, 24.8 to 29.8 us after EN at every corner and both supply ends of the extracted core. In every start VREF is already within a quarter LSB of its final value before the bypass opens, and the release moves it by less than 0.1 mV.
+     - rows bypass_release, bypass_step and adc_ready (bench startup)
+     - release at most 29.8 us; ready at most 22.5 us, 4.9 to 9.3 us before the release
