@@ -29,7 +29,7 @@ Each figure names its source:
 - schematic: a run of block schematics only (the core's four blocks wired as in nelda_core for rows kick, iptat and core_headroom).
 - model: ``nelda/model.py``, from block runs of the schematics at the same corner.
 
-Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit be23bac, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
+Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit 795efb5, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
 
 Pins
 ----
@@ -111,8 +111,8 @@ All figures are on the 0.9 V range unless the row says otherwise.
    * - output voltage, 0.9 V range
      - 810 to 990 (882 to 918 at tt)
      - 892.9
-     - 898.5
-     - 900.5
+     - 898.7
+     - 900.7
      - mV
      - extracted core, rows vref and vref_typ
    * - output voltage, 0.6 V range
@@ -124,107 +124,107 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, rows vref_lo and vref_lo_typ
    * - temperature coefficient, box method, -40 to 85 C
      - at most 200
-     - 20.3
-     - 20.3
-     - 46.8
+     - 19.2
+     - 19.2
+     - 48.3
      - ppm/C
      - extracted core, row tc
    * - output mismatch sigma at 27 C, 30 samples
      - at most 10
      -
-     - 6.06
+     - 6.35
      -
      - mV
      - extracted core, row mismatch
    * - output mismatch sigma at ss_cold and ff_hot, 30 samples each
      - at most 10
-     - 5.61
+     - 5.87
      -
-     - 6.71
+     - 7.00
      - mV
      - extracted core, row mismatch_extremes
    * - output in every mismatch sample, 90 samples
      - 810 to 990
-     - 878.6
+     - 880.9
      -
-     - 914.5
+     - 911.9
      - mV
      - extracted core, row mismatch_window
    * - DC supply rejection at VREF
      - at least 40
      - 44.8
      - 47.9
-     - 62.1
+     - 62.2
      - dB
      - extracted core, row psrr_dc
    * - DC supply rejection at VREF, 0.6 V range
      -
      - 49.5
      - 52.1
-     - 63.9
+     - 64.0
      - dB
      - extracted core, bench psrr
    * - least supply rejection at VREF, 1 Hz to 100 MHz
      - at least 38
      - 44.8
      - 47.9
-     - 53.4
+     - 52.2
      - dB
      - extracted core, row psrr_worst
    * - least supply rejection at VREF, 1 Hz to 100 MHz, 0.6 V range
      - at least 38
-     - 49.5
+     - 49.2
      - 52.1
-     - 56.3
+     - 55.6
      - dB
      - extracted core, row psrr_worst_lo
    * - peak deviation under a 50 mV, 10 MHz supply square wave behind 10 ohm
      - at most 10
-     - 0.058
-     - 0.151
-     - 0.159
+     - 0.051
+     - 0.075
+     - 0.095
      - mV
      - extracted core, row ripple
    * - peak deviation under a 50 mV, 500 kHz supply square wave behind 10 ohm
      - at most 1
-     - 0.093
-     - 0.154
-     - 0.237
+     - 0.107
+     - 0.171
+     - 0.252
      - mV
      - extracted core, row ripple_500k
    * - error at each SAR DAC bit decision, 20 MHz bit rate
      - at most 2
-     - 0.70
-     - 0.89
-     - 1.13
+     - 0.71
+     - 0.91
+     - 1.16
      - mV
      - extracted core, row dac
    * - output sag under a 1.4 uA load step
      - at most 1
-     - 0.41
-     - 0.52
-     - 0.68
+     - 0.46
+     - 0.58
+     - 0.74
      - mV
      - extracted core, row load_sag
    * - settling after a 1 us supply ramp, both supplies
      - at most 50 (25)
-     - 11.5
-     - 12.9 to 13.8
+     - 13.1
+     - 14.2 to 15.4
      - 17.0
      - us
      - extracted core, rows ramp_1us and quick_ramp_1us
    * - settling after a 10 us supply ramp, both supplies
      - at most 50 (25)
-     - 18.1
-     - 19.8 to 21.4
-     - 24.8
+     - 19.7
+     - 21.2 to 23.1
+     - 24.7
      - us
      - extracted core, rows ramp_10us and quick_ramp_10us
    * - settling from the EN edge, supply steady, both supplies
      - at most 50 (25)
-     - 11.5
-     - 13.0 to 14.0
-     - 16.9
+     - 12.9
+     - 14.1 to 15.4
+     - 16.6
      - us
      - extracted core, rows startup_en and quick_startup_en
    * - settling after the end of a 1 ms supply ramp, both supplies
@@ -237,15 +237,15 @@ All figures are on the 0.9 V range unless the row says otherwise.
    * - supply current, enabled, DAC idle
      - at most 100 at tt
      -
-     - 75.1
+     - 75.2
      -
      - uA
      - extracted core, row idd
    * - supply current with EN low
      - at most 1000
-     - 0.17
-     - 0.51
-     - 53.5
+     - 0.14
+     - 0.61
+     - 61.0
      - nA
      - extracted core, row idd_off
    * - buffer phase margin, worse of the two ranges
@@ -257,16 +257,16 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, row pm_buf
    * - buffer phase margin in 30 mismatch samples at ss_cold and ff_hot each
      - at least 60
-     - 67.7
+     - 67.8
      -
-     - 73.7
+     - 73.1
      - deg
      - extracted core, row pm_buf_mismatch
    * - CTAT loop phase margin
      - at least 60
-     - 61.5
-     - 63.5
-     - 66.0
+     - 60.9
+     - 62.8
+     - 65.4
      - deg
      - extracted core, row pm_ctat
    * - output noise, 10 Hz to 1 MHz (.noise estimate)
@@ -285,16 +285,16 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, row noise_lf
    * - model against the transistors, 0.9 V range, -40 to 85 C
      - at most 3
-     - 0.41
-     - 0.41
-     - 0.76
+     - 0.77
+     - 0.77
+     - 1.10
      - mV
      - model against extracted core, row model
    * - model against the transistors, 0.6 V range
      -
-     - 0.27
-     - 0.27
-     - 0.50
+     - 0.51
+     - 0.51
+     - 0.73
      - mV
      - model against extracted core, bench model
 
@@ -315,22 +315,22 @@ The stretch rows gate nothing and are met at every corner:
    * - temperature coefficient at tt (row tc_typ)
      - at most 90
      -
-     - 20.3
+     - 19.2
      -
      - ppm/C
    * - supply rejection at 100 kHz (row psrr_100k)
      - at least 25
-     - 45.9
-     - 50.5
-     - 54.9
+     - 45.3
+     - 49.5
+     - 53.3
      - dB
 
-Both are from the extracted core. At 100 kHz the 0.6 V range gives 50.7 to 59.3 dB.
+Both are from the extracted core. At 100 kHz the 0.6 V range gives 49.9 to 57.6 dB.
 
 Temperature behaviour
 ---------------------
 
-The model writes VCORE(T) = R3(T) (a_P V_R1(T)/R1(T) + a_C V_GS6(T)/R2(T)) and VREF = G VCORE + V_OS on each range. V_R1, V_GS6, the mirror ratios a_P and a_C, the divider gain G and the buffer's output offset V_OS come from operating points of the nelda_ptat, nelda_ctat, nelda_sum, nelda_amp, nelda_fbdiv and nelda_decap schematics at -40, 27 and 85 C, with the buffer's input forced to the summing block's output. Each resistor string's value, tc1 and tc2 come from its own run over temperature at the block's operating voltage. Nothing is fitted to the whole circuit. The model runs from -40 to 85 C in 1 C steps, and the whole nelda_ref is swept in 5 C steps beside it.
+The model writes VR3(T) = R3(T) (a_P V_R1(T)/R1(T) + a_C V_GS6(T)/R2(T)), VCORE = t(code, T) VR3 and VREF = G VCORE + V_OS on each range. V_R1, V_GS6, the mirror ratios a_P and a_C, the middle tap t(32, T), the divider gain G and the buffer's output offset V_OS come from operating points of the nelda_ptat, nelda_ctat, nelda_sum, nelda_amp, nelda_fbdiv and nelda_decap schematics at -40, -10, 27, 55 and 85 C, with the buffer's input forced to the summing block's output. V_R1 is fitted as a T + b and V_GS6 as a + b T + c (kT/q) ln(T/T0), with T0 at 27 C, and the mirror ratios, tap, gain and offset by least-squares parabolas. R1, R2 and R3 (its eight units, the unit across the fine string and the string itself) each come from their own run over temperature at the block's operating voltage, as value, tc1 and tc2. The tap ratio at every code comes from a sweep of the code on nelda_sum's pins at 27 C. Nothing is fitted to the whole circuit. The model runs from -40 to 85 C in 1 C steps, and the whole nelda_ref is swept in 5 C steps beside it.
 
 .. image:: vref_temp.png
 
@@ -344,54 +344,64 @@ The model writes VCORE(T) = R3(T) (a_P V_R1(T)/R1(T) + a_C V_GS6(T)/R2(T)) and V
      - ff_hot
      - unit
    * - box TC, 0.9 V range
-     - 17.5
-     - 47.8
-     - 25.7
+     - 6.8
+     - 46.5
+     - 19.5
      - ppm/C
    * - box TC, 0.6 V range
-     - 16.6
-     - 46.4
-     - 24.9
+     - 5.7
+     - 48.8
+     - 18.6
      - ppm/C
-   * - curvature, 0.9 V range
-     - 0.44
-     - 0.40
-     - 0.44
-     - uV/C²
-   * - curvature, 0.6 V range
-     - 0.29
-     - 0.24
-     - 0.29
-     - uV/C²
-   * - zero-slope temperature, 0.9 V and 0.6 V range
-     - 18.7, 20.1
-     - 75.8, 81.6
-     - 4.5, 5.0
-     - C
+   * - V_R1 fit: slope a, offset b, largest residual
+     - 219.7, 1.94, 155
+     - 219.5, 1.44, 146
+     - 219.8, 2.48, 160
+     - uV/K, mV, uV
+   * - V_GS6 fit: a, b, c, largest residual
+     - 782.6, -886.7, 1.72, 97
+     - 794.7, -898.3, 1.64, 90
+     - 770.1, -874.4, 1.78, 106
+     - mV, uV/K, -, uV
    * - R1, R2, R3 at 27 C
-     - 29.0, 222.8, 64.7
-     - 33.8, 251.6, 73.0
-     - 25.1, 191.5, 55.6
+     - 29.0, 222.8, 67.8
+     - 33.8, 251.6, 76.6
+     - 25.1, 191.5, 58.3
      - kohm
+   * - middle tap of R3 at 27 C
+     - 0.95396
+     - 0.95399
+     - 0.95389
+     -
    * - mirror ratios a_P and a_C at 27 C
-     - 1.000017, 2.000014
-     - 0.999997, 2.000030
-     - 1.000010, 2.000007
+     - 1.000014, 2.000008
+     - 0.999994, 2.000024
+     - 1.000008, 2.000002
      -
    * - buffer output offset at 27 C, 0.9 V and 0.6 V range
      - -3.15, -1.22
      - -3.71, -1.50
      - -2.73, -0.99
      - mV
+   * - trim step, code 32 to 33: model, transistors
+     - 0.1562, 0.1555
+     - 0.1562, 0.1554
+     - 0.1564, 0.1557
+     - % of VREF
+   * - one-shot code for the transistors' middle-code output: model, procedure
+     - 33, 33
+     - 35, 35
+     - 39, 39
+     -
 
-R1 (res_generic_po) has tc1 = 892 ppm/C and tc2 = 0.84 ppm/C², and R2 and R3 (res_high_po_1p41) 492 ppm/C and 1.18 ppm/C² at every corner. Each block run is checked to have run at its own temperature, read back from its log. At ss_cold the zero-slope point lies at 76 C on the 0.9 V range (82 C on the 0.6 V range), near the hot end, so the curve falls over most of the range and the box TC is at its largest there. The buffer's offset differs between the ranges because its loop gain is finite (45 to 48 dB on the 0.9 V range). The whole-circuit sweep runs at a relative tolerance of 1e-5, at which a tighter one moves no point by more than 0.005 mV. The model's largest error falls between the block temperatures, where a parabola through three points stands in for VGS6(T).
+R1 (res_generic_po) has tc1 = 892 ppm/C and R2 and R3 (res_high_po_1p41) 490 to 493 ppm/C at every corner, R3 a little less because of the fine string's heads. Each block run is checked to have run at its own temperature, read back from its log. V_R1 is not exactly proportional to temperature (V_R1/T falls by 1.4 % from -40 to 85 C), and its a T + b fit leaves up to 160 uV at the block temperatures, which sets most of the model's error against the transistors (0.77 to 1.10 mV, row model). The model's step lies 0.42 to 0.49 % of a step above the transistors' step at 27 C, under a hundredth of a code over the whole range. The buffer's offset differs between the ranges because its loop gain is finite (45 to 48 dB on the 0.9 V range). The whole-circuit sweep runs at a relative tolerance of 1e-5, at which a tighter one moves no point by more than 0.005 mV. At ss_cold the whole circuit's output falls over most of the range, and the box TC is at its largest there (48.3 ppm/C, row tc).
 
 Supply rejection
 ----------------
 
-The buffer's output device is driven from a PMOS diode at VDD, so its DC supply rejection equals the loop gain, and the least rejection at VREF over 1 Hz to 100 MHz now lies at DC at tt and ss_cold (44.8 dB at ss_cold) and near 450 kHz at ff_hot (53.4 dB). Above about 2 MHz the decoupling carries it.
+The buffer's output device is driven from a PMOS diode at VDD, so its DC supply rejection equals the loop gain, and the least rejection at VREF over 1 Hz to 100 MHz now lies at DC at tt and ss_cold (44.8 dB at ss_cold) and near 400 kHz at ff_hot (52.2 dB). Above about 2 MHz the decoupling carries it.
 
-VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT loop's crossover they follow the supply through the cascodes' capacitance. At ss_cold VX falls from 69.0 dB at DC to 20.2 dB at 500 kHz and 17.1 dB at 1 MHz, and R3's top follows it through M11. Before the filter, VCORE fell in the same way (58.8 dB at DC, 15.1 dB at 1 MHz), and the buffer passed it to VREF with its gain of 2 up to its crossover near 0.7 MHz, which put the least rejection at VREF at 19.8 dB near 500 kHz. The filter between R3 and VCORE (3.0 Mohm into 22 pF, a pole near 2.4 kHz) now holds VCORE at 54 dB or more over the whole band at every corner (ss_cold: 61.9 dB at 100 kHz, 60.3 dB at 500 kHz, 54.4 dB near 18 MHz). The figures are from bench psrr in run A, which writes the rejection of VREF, VCORE and VX.
+VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT loop's crossover they follow the supply through the cascodes' capacitance. At ss_cold VX falls from 69.0 dB at DC to 18.5 dB at 500 kHz and 15.8 dB at 1 MHz, and R3's top follows it through M11. Before the filter, VCORE fell in the same way (58.8 dB at DC, 15.1 dB at 1 MHz in the CI run of commit acb6c17), and the buffer passed it to VREF with its gain of 2 up to its crossover near 0.7 MHz, which put the least rejection at VREF at 19.8 dB near 500 kHz. The filter between R3 and VCORE (3.0 Mohm into 22 pF, a pole near 2.4 kHz) now holds VCORE at 53.9 dB or more over the whole band at every corner (ss_cold: 59.9 dB at 100 kHz, 59.0 dB at 500 kHz, 53.9 dB near 16 MHz). The figures are from bench psrr in run A, which writes the rejection of VREF, VCORE and VX.
 
 .. image:: psrr.png
 
@@ -425,9 +435,9 @@ The bypass opens when a delay node, preset to VDD while the CTAT loop starts, ha
      - us
      - adc_ready (50)
    * - VREF within 0.22 mV of final, codes 000000 and 111111
-     - 18.4
-     - 20.3 to 21.9
-     - 22.5
+     - 18.2
+     - 20.2 to 21.6
+     - 22.2
      - us
      - adc_ready_codes (50)
    * - filter bypass opens
@@ -472,15 +482,96 @@ With EN low every bias is off and VREF is pulled to VSS, within 0.1 uV of it at 
      - us
      - range_up
    * - EN rises after 50 us low, to within 1 %
-     - 11.4
-     - 13.2
-     - 16.8
+     - 12.8
+     - 14.5
+     - 16.4
      - us
      - reenable
 
 .. image:: modes.png
 
-These rows are the project's own, with the 50 us bound of the start-up rows. Row quick_reenable holds the enable pulse to 25 us at both supply ends of every corner (11.4 to 16.8 us). All figures are from the extracted core in run A. VREF returns to its earlier value after the enable pulse.
+These rows are the project's own, with the 50 us bound of the start-up rows. Row quick_reenable holds the enable pulse to 25 us at both supply ends of every corner (12.8 to 16.4 us). All figures are from the extracted core in run A. VREF returns to its earlier value after the enable pulse.
+
+Trim
+----
+
+R3 is eight units from VSS to S0 and a ninth from S0 to VR3 with a string of 63 fine units across it, so the taps S0 to S62 and VR3 divide that unit into 63 steps of 101 ohm. A binary tree of NMOS switches (1.68/0.15 um), one level per trim bit, selects one tap into the filter. The string carries 17.5 % of its unit's current, so the fine units' contact heads, which have no temperature coefficient in the kit's model, move the span's coefficient by only 3 %, and the trim scales the PTAT and CTAT terms alike. The production procedure and its measurement conditions are in `Production trim <trim.rst>`_.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 16
+
+   * - trim figure (27 C, 1.8 V, 0.9 V range)
+     - minimum
+     - typical
+     - maximum
+     - unit
+     - row (limit)
+   * - step between adjacent codes, share of VREF at the lower code
+     - 0.148
+     -
+     - 0.164
+     - %
+     - trim_step, trim_step_min (0.1 to 0.2)
+   * - VREF at 000000 against the middle code
+     - -4.98
+     - -4.98
+     - -4.97
+     - %
+     - trim_range (at least 4 below)
+   * - VREF at 111111 against the middle code
+     - 4.82
+     - 4.82
+     - 4.83
+     - %
+     - trim_range_hi (at least 4 above)
+   * - settling within 0.5 mV after a change of one code
+     - 62.0
+     - 71.7
+     - 79.1
+     - us
+     - trim_settle_step (100)
+   * - settling within 0.5 mV after a change across the whole range
+     - 318
+     - 365
+     - 403
+     - us
+     - trim_settle_range (500)
+
+The step figures come from the sweep of all 64 codes (bench trim_codes), the settling from transients that step the TRIM pins from a settled operating point (bench trim_settle), all from the extracted core in run A at 27 C and 1.8 V with each corner's process and passives. The settling follows RF x CF, about 66 us at tt, once the tree has switched.
+
+The accuracy after trim is held by bench trim, which runs once per mismatch sample: it finds the code nearest 900 mV at 27 C and 1.8 V, then sweeps the part from -40 to 85 C at 1.62 and 1.98 V with that code held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 14 16 20 12
+
+   * - corner, trimmed at 27 C and 1.8 V
+     - samples
+     - codes found
+     - error at the trim point
+     - largest error, -40 to 85 C, 1.62 to 1.98 V
+     - limit
+   * - tt
+     - 20
+     - 26 to 42
+     - 0.70 mV
+     - 4.10 mV
+     - 4.5 mV
+   * - ss process, passives high
+     - 10
+     - 27 to 40
+     - 0.63 mV
+     - 7.29 mV
+     - 9 mV
+   * - ff process, passives low
+     - 10
+     - 33 to 45
+     - 0.59 mV
+     - 4.86 mV
+     - 9 mV
+
+Every sample's code lies at least 18 steps from either end (21 at tt) (rows trim_margin and trim_margin_corners), and the one-shot code of the procedure is within one code of the search's in every sample (rows trim_oneshot and trim_oneshot_corners). The trim leaves the zero-slope temperature in place, so the error over temperature after trim follows each corner's box TC, and at ss_cold the part keeps its drift towards -40 C. The figures are from the extracted core in run A.
 
 DAC load
 --------
@@ -507,7 +598,7 @@ ngspice's devices are silent in transient and it has no periodic noise analysis,
      - 5761
      - 5718
      - nV/√Hz
-     - 5680 to 5713
+     - 5680 to 5712
    * - density at 1 kHz
      - 843
      - 840
@@ -546,7 +637,7 @@ Flicker noise dominates below about 1 kHz, and above the filter's pole near 2.4 
    * - PTAT pair M1, M2 and R1
      - 33.9
      - 19.0 %
-   * - filter RF and CF (kT/C of CF)
+   * - filter RF and CF (kT/C of CF), trim string and tree
      - 27.1
      - 12.2 %
    * - CTAT generator
@@ -567,7 +658,7 @@ The core and its filter give 56 uV rms and the buffer 54 uV rms, with the same s
 Area and layout
 ---------------
 
-The drawn core measures 189.4 x 231.0 um, 43,861 um² as run B reports it (row core_area, at most 45,349 um²), with 3.52 pF of extracted wiring capacitance, 2.48 pF of it on VSS and 1.41 pF on VDD. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check (``make antenna``) finds no violation. The output filter is the bottom row, 143 x 61 um: RF's sixty units take 60 x 54 um, and CF's eight gates with the 50 x 50 um MIM over them the rest.
+The drawn core measures 186.0 x 258.5 um, 48,206 um² as run B reports it, which misses the 36,000 um² of row core_area (listed in signoff/pending with four recorded floorplans). Its extraction holds 4.32 pF of wiring capacitance, 2.80 pF of it on VSS and 1.62 pF on VDD. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check (``make antenna``) finds no violation. The PMOS mirror is one interdigitated, common-centroid row with a dummy at each end, M1 sits at the centre of a 3 x 3 array with the eight units of M2, and R2 and R3 share one array with both centroids at its middle. The output filter and the trim string and tree are the bottom rows.
 
 .. image:: layout.png
 
@@ -582,7 +673,8 @@ Not verified
 - Mismatch is sampled with 30 fixed-seed samples at each corner. The tails beyond that are not known.
 - The sign-off corners are tt, ss_cold and ff_hot. The crossings of supply, temperature and passive corners (sf and fs process excluded) were run once outside CI by ``make crossings`` and are recorded in doc/crossings.rst.
 - The kick's share of the core current and the headroom of the core's mirror units come from block benches of the core's four schematics, because device quantities inside the extracted core cannot be probed.
-- The drop along the mirror's source line (0.73 mV at 21.6 uA) is a calculation in the layout script, since the extraction holds capacitance only.
-- When the filter's bypass opens, 23 to 47 us after the enable edge, VREF steps by about -0.5 mV and recovers with the filter's 66 us time constant. No row covers it (scratch runs of the extracted core).
-- There is no trim, no ESD protection and no model of the package, bond wires or supply network beyond the bench's 10 ohm source.
+- The drop along the mirror's source strap (0.006 to 0.024 mV at 3.08 uA a unit) is a calculation in the layout script, since the extraction holds capacitance only.
+- The kit's MOS models leave out gate leakage (igcmod = igbmod = 0). By calculation with BSIM4's own default tunnelling coefficients for a 4.15 nm oxide, CF's 3,200 um² of gate at 0.45 V leaks about 0.2 fA, which drops 0.5 nV across RF's 3 Mohm, and Cc's 6,000 um² at NA (about 0.9 V) leaks about 80 fA against M5's 1.2 uA. A density a thousand times higher would still leave 0.5 uV at VCORE. No gate leakage is simulated.
+- The trim code is held by the user's logic on the TRIM pins. The tree's switches are static, and nothing was simulated with the code changing during a conversion.
+- There is no ESD protection and no model of the package, bond wires or supply network beyond the bench's 10 ohm source.
 - Ageing, hysteresis and the effect of mechanical stress on the output were not simulated.

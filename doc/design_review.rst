@@ -251,7 +251,7 @@ Once every row of the specification was met, the landed IP was read again: the c
 Review of the filtered core and the orders that follow it
 ---------------------------------------------------------
 
-The landed core with its filter (commit c223c87) was read again with the orders for the trim, the buffer and the macro, and the cases below came out of that reading. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit be23bac, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
+The landed core with its filter (commit c223c87) was read again with the orders for the trim, the buffer and the macro, and the cases below came out of that reading. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit 795efb5, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -304,13 +304,13 @@ The landed core with its filter (commit c223c87) was read again with the orders 
      - low
      - Bounded by calculation in the datasheet's list of what is not verified.
      - —
-     - 0.2 fA through RF (0.6 nV at VCORE) with BSIM4's own tunnelling coefficients
+     - 0.2 fA through RF (0.5 nV at VCORE) with BSIM4's own tunnelling coefficients
    * - DR6-6
      - With the trim, a bypass across VR3 and VCORE would charge CF to the untrimmed top of R3, and VREF would move by up to the whole trim range when it opens.
      - high
      - The bypass spans RF alone, from the tree's output VT to VCORE, so CF charges to the trimmed tap.
      - row adc_ready_codes at codes 000000 and 111111 (bench ready_codes)
-     - 18.4 to 22.5 us
+     - 18.2 to 22.2 us
    * - DR7-4
      - The trim as first ordered would have broken the 30-minute budget, with a search, two sweeps and a whole-range code step in every one of about 50 samples.
      - medium

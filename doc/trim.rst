@@ -21,7 +21,7 @@ The taps are uniform in resistance, so VREF follows the code on a straight line,
 
 where s is the step as a share of VREF at the middle code. Each string unit adds r R/(R + 63 r) to the tap, with R and r the resistances of an R3 unit (l = 32.15 um) and a string unit (l = 1.3 um) including their contact heads, and the middle tap sits 8 R + 32 steps above VSS. With the kit's res_high_po_1p41 at tt (325 ohm/sq body, 221 ohm a head) R is 7.69 kohm, r is 578 ohm and a step is 101 ohm, so s = 0.1556 %. The ratio depends on the sheet resistance only through the heads' share, so s is a design constant of the procedure and is computed by ``nelda/trim.py``.
 
-.. list-table:: Trim range and step, every code swept at 27 C and 1.8 V on the 0.9 V range (trim_codes, schematic)
+.. list-table:: Trim range, step and settling at 27 C and 1.8 V on the 0.9 V range (benches trim_codes and trim_settle, extracted core)
    :header-rows: 1
 
    * - figure
@@ -29,7 +29,7 @@ where s is the step as a share of VREF at the middle code. Each string unit adds
      - ss, passives high
      - ff, passives low
    * - step between adjacent codes, smallest to largest
-     - 0.148 to 0.164 %
+     - 0.149 to 0.164 %
      - 0.148 to 0.164 %
      - 0.149 to 0.164 %
    * - VREF at 000000 against the middle code
@@ -41,13 +41,13 @@ where s is the step as a share of VREF at the middle code. Each string unit adds
      - +4.82 %
      - +4.83 %
    * - settling within 0.5 mV after a change of one step (32 to 33)
-     - 70 us
-     - 78 us
-     - 61 us
+     - 72 us
+     - 79 us
+     - 62 us
    * - settling within 0.5 mV after a change of the whole range (0 to 63)
-     - 360 us
-     - 399 us
-     - 313 us
+     - 365 us
+     - 403 us
+     - 318 us
 
 The step falls from the bottom of the range to the top because every step adds the same resistance to a growing tap. The settling follows RF x CF (about 66 us at tt) once the tree has switched.
 
@@ -76,9 +76,9 @@ The helpers ``one_shot``, ``bits`` and ``code`` in ``nelda/trim.py`` carry out s
 Verification
 ------------
 
-Two command benches of signoff/nelda_ref.toml check the trim. ``trim`` runs once per mismatch sample at 27 C and 1.8 V. It checks the core after the operating point (V(R1) within 42 to 108 mV at every point), finds the code whose VREF lies nearest 900 mV by successive approximation from TRIM5 down, then weighs that code against the next one up. It records VREF at the middle code, holds the found code and sweeps the part from -40 to 85 C at 13 temperatures at 1.62 V and at 1.98 V (reltol 1e-5, which moved no point by more than 0.1 uV against 1e-6 in sample 1 at tt and at ss). ``trim_codes`` runs once per corner and holds the sweep of all 64 codes and the settling after a code change, from a transient that starts at a settled operating point and steps the TRIM pins through 1 kohm with 1 ns edges.
+Three command benches of signoff/nelda_ref.toml check the trim on the extracted core. ``trim`` runs once per mismatch sample at 27 C and 1.8 V. It checks the core after every operating point (V(R1) within 42 to 108 mV), finds the code whose VREF lies nearest 900 mV by successive approximation from TRIM5 down, then weighs that code against the next one up. It records VREF at the middle code, holds the found code and sweeps the part from -40 to 85 C at 13 temperatures at 1.62 V and at 1.98 V (reltol 1e-5, which moved no point by more than 0.1 uV against 1e-6 in sample 1 at tt and at ss). ``trim_codes`` runs once per corner and holds the sweep of all 64 codes, and ``trim_settle`` the settling after a code change, from a transient that starts at a settled operating point and steps the TRIM pins through 1 kohm with 1 ns edges. Rows trim_settle_step and trim_settle_range hold the settling to the waits of the procedure above.
 
-.. list-table:: Accuracy after trim, 27 C and 1.8 V trim, -40 to 85 C at 1.62 and 1.98 V, 0.9 V range (trim, schematic)
+.. list-table:: Accuracy after trim, 27 C and 1.8 V trim, -40 to 85 C at 1.62 and 1.98 V, 0.9 V range (bench trim, extracted core)
    :header-rows: 1
 
    * - corner
@@ -90,30 +90,30 @@ Two command benches of signoff/nelda_ref.toml check the trim. ``trim`` runs once
      - least distance from 0 or 63
      - one-shot against found code
    * - tt
-     - 30
-     - 21 to 44
-     - 0.69 mV
-     - 4.65 mV (sample 27)
+     - 20
+     - 26 to 42
+     - 0.70 mV
+     - 4.10 mV
      - 4.5 mV
-     - 19 codes
-     - 0 codes
+     - 21 codes
+     - 1 codes
    * - ss, passives high
      - 10
-     - 28 to 46
+     - 27 to 40
      - 0.63 mV
-     - 6.71 mV
+     - 7.29 mV
      - 9 mV
-     - 17 codes
+     - 23 codes
      - 0 codes
    * - ff, passives low
      - 10
-     - 34 to 51
-     - 0.63 mV
-     - 5.26 mV
+     - 33 to 45
+     - 0.59 mV
+     - 4.86 mV
      - 9 mV
-     - 12 codes
+     - 18 codes
      - 0 codes
 
-Every figure above comes from the run ``signoff sim signoff/nelda_ref.toml trim trim_codes --schematic`` of commit c9071c8, with the core, buffer, divider and decoupling as schematics. The rows trim_error, trim_accuracy, trim_margin and trim_oneshot hold the figures at tt, and their ``_corners`` rows at ss_cold and ff_hot, each trimmed at 27 C and 1.8 V. Rows trim_step, trim_step_min, trim_range and trim_range_hi hold the step and range at every corner.
+Every figure above comes from the whole ``signoff run signoff/nelda_ref.toml`` of ``.ci/run`` on a clean clone of commit 795efb5, with the core simulated from its extracted layout and the buffer, divider and decoupling from their schematics. The rows trim_error, trim_accuracy, trim_margin and trim_oneshot hold the figures at tt, and their ``_corners`` rows at ss_cold and ff_hot, each trimmed at 27 C and 1.8 V. Rows trim_step, trim_step_min, trim_range and trim_range_hi hold the step and range at every corner.
 
-At tt, sample 27 misses trim_accuracy by 0.15 mV. Its code leaves 0.66 mV at the trim point, the supply moves VREF by 1.6 mV between 1.62 and 1.98 V, and at -40 C VREF sits 3.0 mV above its 27 C value, all of the same sign. The other 29 samples lie within 3.9 mV.
+The error over temperature after trim has three parts of either sign: the residue of the trim (at most half a step, 0.7 mV), the supply term (about 1.6 mV between 1.62 and 1.98 V at tt) and the drift towards the ends of the temperature range, which the trim does not change because it leaves the zero-slope temperature in place. Mismatch of the ΔVGS pair scales the PTAT term alone, so it tilts the curve as well as moving it, and the tilt stays after trim.

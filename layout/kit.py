@@ -83,25 +83,23 @@ def via1(block, x, y, count=1):
     block.rect(MET2, x - span / 2 - 0.16, y - 0.16, x + span / 2 + 0.16, y + 0.16)
 
 
-def via2(block, x, y, count=1):
-    # count cuts one over the other along y
+def cut_column(block, x, y, count, cut, lower, upper):
+    # count cuts one over the other along y, with their pads on the metals below and above
     x, y = snap(x), snap(y)
     span = (count - 1) * 0.4
     for k in range(count):
         cy = y - span / 2 + k * 0.4
-        block.rect(VIA2, x - 0.1, cy - 0.1, x + 0.1, cy + 0.1)
-    block.rect(MET2, x - 0.2, y - span / 2 - 0.2, x + 0.2, y + span / 2 + 0.2)
-    block.rect(MET3, x - 0.2, y - span / 2 - 0.2, x + 0.2, y + span / 2 + 0.2)
+        block.rect(cut, x - 0.1, cy - 0.1, x + 0.1, cy + 0.1)
+    for layer in (lower, upper):
+        block.rect(layer, x - 0.2, y - span / 2 - 0.2, x + 0.2, y + span / 2 + 0.2)
+
+
+def via2(block, x, y, count=1):
+    cut_column(block, x, y, count, VIA2, MET2, MET3)
 
 
 def via3(block, x, y, count=1):
-    x, y = snap(x), snap(y)
-    span = (count - 1) * 0.4
-    for k in range(count):
-        cy = y - span / 2 + k * 0.4
-        block.rect(VIA3, x - 0.1, cy - 0.1, x + 0.1, cy + 0.1)
-    block.rect(MET3, x - 0.2, y - span / 2 - 0.2, x + 0.2, y + span / 2 + 0.2)
-    block.rect(MET4, x - 0.2, y - span / 2 - 0.2, x + 0.2, y + span / 2 + 0.2)
+    cut_column(block, x, y, count, VIA3, MET3, MET4)
 
 
 # transistors
