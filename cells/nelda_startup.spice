@@ -45,7 +45,7 @@ xlka NKA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd
 xlkb NA SK NKA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * filter bypass: bd sits at vdd while disabled and while the loop starts, then a replica of r3's current
-* (one ptat and two ctat shares) discharges it, so the release moves by 15 % with the supply and little with
+* (one ptat and two ctat shares) discharges it, so the release moves by about 12 % with the supply and little with
 * process and temperature, where the ptat copy alone varied by 1.9 times
 * the stacks on vbp are 20 um2 to hold their offset down; those on vcp are 5 um2, because their gate load on vcp
 * slowed the ctat loop's start and so the output on the 10 us supply ramp

@@ -311,7 +311,7 @@ xcf7 VSS VCORE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 
 xcf8 VSS VCORE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xcfm VCORE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* bypass of rf while the core starts, so that cf charges to the trimmed tap in about 1 us instead of 66 us
+* bypass of rf while the core starts, so that cf charges to the trimmed tap in about 1.6 us instead of 66 us
 * w=1 keeps the charge it leaves on cf near 1 fC; xmbypd, half its width with both ends on vcore and driven by
 * the complement a gate delay later, takes that charge back
 xmbyp VT BYP VCORE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
