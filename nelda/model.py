@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from nelda import spice
-from nelda.trim import one_shot
+from nelda import trim as trim_code
 from nelda.resistors import fit_tc, resistance_factor
 from nelda.measure import MeasureError, Table, box_tc
 
@@ -18,10 +18,7 @@ KELVIN = 273.15
 THERMAL_VOLTAGE_PER_K = 1.380649e-23 / 1.602176634e-19
 
 # trim code of R3, TRIM5 the most significant bit
-TRIM_BITS = 6
-CODES = 1 << TRIM_BITS
-MIDDLE_CODE = CODES // 2
-TARGET = 0.9
+TRIM_BITS, CODES, MIDDLE_CODE, TARGET = trim_code.BITS, trim_code.CODES, trim_code.MIDDLE, trim_code.TARGET
 
 # ops of a block run: core, buffer on the 0.9 V range, buffer on the 0.6 V range, and at 27 C the code sweep
 BLOCK_ANALYSES = 3
@@ -254,9 +251,7 @@ def code_pins():
     """The bench code source vcode, decoded bit by bit into TRIM0 to TRIM5 at the supply's level."""
     lines = [f"vcode code 0 {MIDDLE_CODE}"]
     for bit in range(TRIM_BITS):
-        # half a code of margin keeps floor() clear of the sweep's rounding
-        level = f"floor((v(code) + 0.5) / {1 << bit}) - 2 * floor((v(code) + 0.5) / {2 << bit})"
-        lines += [f"btrim{bit} trims{bit} 0 v = {{vdd}} * ({level})", f"rtrim{bit} trims{bit} trim{bit} 1k"]
+        lines += [f"btrim{bit} trims{bit} 0 v = {{vdd}} * {trim_code.bit_level(bit)}", f"rtrim{bit} trims{bit} trim{bit} 1k"]
     return "\n".join(lines) + "\n"
 
 
@@ -674,7 +669,7 @@ def main(argv=None):
     report("whole_step_pct", whole_step)
     report("step_err_pct", (trim["step"] - whole_step) / whole_step * 100)
     report("one_shot_code", one_shot_code(whole_codes[MIDDLE_CODE], taps, table["offset_high"][reference]))
-    report("procedure_code", one_shot(whole_codes[MIDDLE_CODE]))
+    report("procedure_code", trim_code.one_shot(whole_codes[MIDDLE_CODE]))
 
     # block ptat slope against the whole circuit's
     block_slope = slope(BLOCK_TEMPS, table["vr1"])

@@ -83,6 +83,11 @@ def code(written):
     return int(written, 2)
 
 
+def bit_level(bit):
+    """Level of one bit of a bench code source v(code), 0 or 1; the half keeps floor() clear of rounding."""
+    return f"(floor((v(code) + 0.5) / {1 << bit}) - 2 * floor((v(code) + 0.5) / {2 << bit}))"
+
+
 def pins(code):
     """Levels of TRIM0 to TRIM5, in pin order."""
     check_code(code)

@@ -82,11 +82,6 @@ def conditions(setup):
                              f"not at {temp:g} C and {vdd:g} V")
 
 
-def bit_of_code(bit):
-    """Level of one bit of the code source; the half keeps floor() clear of rounding."""
-    return f"(floor((v(code) + 0.5) / {1 << bit}) - 2 * floor((v(code) + 0.5) / {2 << bit}))"
-
-
 def body(nets):
     """Pins on the 0.9 V range, the code decoded into the six TRIM pins, and first guesses.
 
@@ -100,7 +95,7 @@ def body(nets):
         lines += [
             f"vstep{bit} step{bit} 0 pwl(0 {{before{bit}}} {CODE_TIME:g} {{before{bit}}} "
             f"{CODE_TIME + EDGE:g} {{after{bit}}})",
-            f"btrim{bit} trims{bit} 0 v = v(vsup) * ({bit_of_code(bit)} + v(step{bit}))",
+            f"btrim{bit} trims{bit} 0 v = v(vsup) * ({trim.bit_level(bit)} + v(step{bit}))",
             f"rtrim{bit} trims{bit} trim{bit} 1k",
         ]
     pins = " ".join(f"trim{bit}" for bit in range(trim.BITS))

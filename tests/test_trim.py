@@ -103,7 +103,7 @@ def test_code_source_decodes_into_pin_order():
     for code in range(trim.CODES):
         levels = []
         for bit in range(trim.BITS):
-            expression = trim_bench.bit_of_code(bit).replace("v(code)", repr(float(code)))
+            expression = trim.bit_level(bit).replace("v(code)", repr(float(code)))
             levels.append(eval(expression, {"floor": math.floor}))
         assert levels == trim.pins(code)
 
