@@ -142,18 +142,11 @@ def settling_time(table, column, start, final_time, band, bounds, still, still_t
     return max(0.0, exit_time - start)
 
 
-def falling_edges(table, column, level):
-    values = table.column(column)
-    index = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return table.scale[index] + fraction * (table.scale[index + 1] - table.scale[index])
-
-
 def release(table, column, switch, start, before, after):
     """Time from start to the one falling edge of switch, and the step of column across it."""
     table.check_time(start, "start")
     high = table.segment(switch, start, table.scale[-1])[1].max()
-    edges = falling_edges(table, switch, high / 2)
+    edges = rising_edges(table, switch, high / 2, falling=True)
     edges = edges[edges > start]
     if edges.size == 0:
         raise MeasureError(f"{switch} never falls after {start * 1e6:g} us")
@@ -188,8 +181,11 @@ def peak_to_peak(table, column, window):
     return float(values.max() - values.min())
 
 
-def rising_edges(table, column, level):
+def rising_edges(table, column, level, falling=False):
+    # a falling edge is a rising edge of the negated column
     values = table.column(column)
+    if falling:
+        values, level = -values, -level
     index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return table.scale[index] + fraction * (table.scale[index + 1] - table.scale[index])
