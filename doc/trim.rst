@@ -76,7 +76,7 @@ The helpers ``one_shot``, ``bits`` and ``code`` in ``nelda/trim.py`` carry out s
 Verification
 ------------
 
-Three command benches of signoff/nelda_ref.toml check the trim on the extracted core. ``trim`` runs once per mismatch sample at 27 C and 1.8 V. It checks the core after every operating point (V(R1) within 42 to 108 mV), finds the code whose VREF lies nearest 900 mV by successive approximation from TRIM5 down, then weighs that code against the next one up. It records VREF at the middle code, holds the found code and sweeps the part from -40 to 85 C at 13 temperatures at 1.62 V and at 1.98 V (reltol 1e-5, which moved no point by more than 0.1 uV against 1e-6 in sample 1 at tt and at ss). ``trim_codes`` runs once per corner and holds the sweep of all 64 codes, and ``trim_settle`` the settling after a code change, from a transient that starts at a settled operating point and steps the TRIM pins through 1 kohm with 1 ns edges. Rows trim_settle_step and trim_settle_range hold the settling to the waits of the procedure above.
+Three command benches of signoff/nelda_ref.toml check the trim on the extracted core. ``trim`` runs once per mismatch sample at 27 C and 1.8 V. It checks the core after every operating point (V(R1) within 42 to 108 mV), finds the code whose VREF lies nearest 900 mV by successive approximation from TRIM5 down, then weighs that code against the next one up. It records VREF at the middle code, holds the found code and sweeps the part from -40 to 85 C at 13 temperatures at 1.62 V and at 1.98 V (reltol 1e-5; a check of sample 1 at tt and at ss outside CI moved no point by more than 0.1 uV against 1e-6). ``trim_codes`` runs once per corner and holds the sweep of all 64 codes, and ``trim_settle`` the settling after a code change, from a transient that starts at a settled operating point and steps the TRIM pins through 1 kohm with 1 ns edges. Rows trim_settle_step and trim_settle_range hold the settling to the waits of the procedure above.
 
 .. list-table:: Accuracy after trim, 27 C and 1.8 V trim, -40 to 85 C at 1.62 and 1.98 V, 0.9 V range (bench trim, extracted core)
    :header-rows: 1

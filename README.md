@@ -158,7 +158,7 @@ The whole `.ci/run` on a clean clone with an empty HOME took 22 min 41 s of wall
 | tc | 3 | 0.22 |
 | load, trim_settle, main, noise, kick, iq_off, psrr, ptat, stab_ctat, iq, headroom, core_headroom, decap | 33 | 0.55 |
 
-The trim, the ten-bit settling rows and the larger extraction (520 devices and 2,664 capacitors in the core, against 301 and 1,073 before the trim) took the run from 9 min to 23 min. Every whole-circuit transient ran about 2.2 times slower. Benches that average a settled output (main, mismatch, iq, iq_off, load) now step at 100 ns, which left their figures unchanged in a check of mismatch at tt (898.71 mV at 20 and 100 ns), and ready_codes steps at 50 ns; startup, modes and ramp keep 20 ns, because their settling times moved by up to 0.5 us at 100 ns. The longest single run is one dac run of 5.3 min, which sets the least time of the whole run. A trim sample takes 34 s, a stab_buf sample 8 s and a mismatch sample 7.5 s. The trim search runs 20 samples at tt, of the 30 that the budget allows, to keep the whole run under 25 minutes.
+The trim, the ten-bit settling rows and the larger extraction (520 devices and 2,664 capacitors in the core, against 301 and 1,073 before the trim) took the run from 9 min to 23 min. Every whole-circuit transient ran about 2.2 times slower. Benches that average a settled output (main, mismatch, iq, iq_off, load) now step at 100 ns, which left their figures unchanged where it was checked (`signoff sim` of mismatch at tt, 898.71 mV at both 20 and 100 ns), and ready_codes steps at 50 ns; startup, modes and ramp keep 20 ns, because their settling times moved by up to 0.5 us at 100 ns (`signoff sim` of startup at tt and of ramp at ss_cold). The longest single run is one dac run of 5.3 min, which sets the least time of the whole run. A trim sample takes 34 s, a stab_buf sample 8 s and a mismatch sample 7.5 s. The trim search runs 20 samples at tt, of the 30 that the budget allows, to keep the whole run under 25 minutes.
 
 ## Layout
 
