@@ -15,9 +15,20 @@ xmp2 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4
 xmc2 SENSE VBPC SC VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmn SENSE ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* leaker, and a gate capacitor so the supply ramp cannot couple the sense node high
-xleak SENSE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcs VSS SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* leaker, a sink that needs no core current: 11 to 61 nA, a quarter of the pull-down or less.
+* the sense node keeps up to 0.64 V through a supply interruption at -40 C, clamped by the drain of xmc2 to the
+* dead supply, and the leaker takes it under the first inverter's threshold within a few us of the return.
+* four long devices set 100 to 320 nA, off while disabled, and xld mirrors that down nine times
+xlc1 LC1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlc2 LC2 VSS LC1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlc3 LC3 VSS LC2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlc4 LD VSS LC3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xld LD LD VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=1 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
+xleak SENSE LD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* gate capacitor, so the supply ramp cannot couple the sense node high
+xcs VSS SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1.6 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* clear while disabled
 xclr SENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * two inverters

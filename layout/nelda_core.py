@@ -156,6 +156,7 @@ PMOS_LONG_ROW = [
     ("xmnl1 to xmnl4", 0.42, 20, ["VDD", None, None, None, "VNC"], ["xptat.ENB", "VSS", "VSS", "VSS"]),
     ("xtc1 xtc2", 0.5, 10, ["VDD", None, "TD"], "VCP"),
     ("xls1", 0.42, 8, ["SN", "VDD"], "VBP"),
+    ("xlc1 to xlc4", 0.42, 15, ["VDD", None, None, None, "LD"], ["xstart.ENB", "VSS", "VSS", "VSS"]),
 ]
 
 # m1 and the eight m2 units as a 3 x 3 array over three rows, m1 in the centre
@@ -184,12 +185,13 @@ NMOS_MIDDLE_ROW = [
     ("xm7", 10, 1, ["S7", "VCP", "S7"], "NA"),
     ("xmnc", 1, 8, ["VSS", "VNC"], "VNC"),
     ("xmd xmn", 1, 2, ["ND", "VSS", "SENSE"], "ND"),
-    ("xcs", 4, 4, ["VSS", "VSS"], "SENSE"),
+    ("xcs", 10, 1.6, ["VSS", "VSS"], "SENSE"),
+    ("xld", 3.78, 1, ["LD", "VSS"], "LD"),
     ("xbc", 9.4, 12, ["VSS", "VSS"], "BD"),
 ]
 
 NMOS_BOTTOM_ROW = [
-    ("xleak", 1, 0.15, ["SENSE", "VSS"], "VSS"),
+    ("xleak", 0.42, 1, ["SENSE", "VSS"], "LD"),
     ("xclr", 0.42, 0.15, ["SENSE", "VSS"], "xstart.ENB"),
     ("xi1n xi2n", 0.42, 1, ["Q1", "VSS", "Q2"], ["SENSE", "Q1"]),
     ("xstart.xinvn xptat.xinvn", 0.42, 0.5, ["xstart.ENB", "VSS", "xptat.ENB"], "EN"),
@@ -812,10 +814,10 @@ def build(path, levels=None, lanes=None, say=print):
             high, low = max(ys) + 0.3, outer_bottom + 0.5
         if net in SPINE_JUMPS:
             top.rect(MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, low + 1.2)
-            top.rect(MET4, x - 0.3, low + 0.4, x + 0.3, low + 3.0)
-            for via in (low + 0.7, low + 2.7):
+            top.rect(MET4, x - 0.3, low + 0.4, x + 0.3, low + 2.2)
+            for via in (low + 0.7, low + 1.9):
                 top.rect(VIA3, x - 0.1, via - 0.1, x + 0.1, via + 0.1)
-            low += 2.4
+            low += 1.6
         top.rect(MET3, x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
         for key in groups.get(net, []):
             top.rect(VIA2, x - 0.1, tracks[key] - 0.1, x + 0.1, tracks[key] + 0.1)
