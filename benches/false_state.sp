@@ -20,13 +20,14 @@ xdut vdd 0 en range 0 0 0 0 0 vdd vref nelda_ref
 .control
 set num_threads=1
 
-* left alone, leakage frees the nominal core only after milliseconds, so 200 us shows whether the start-up acts
-tran 100n 200u
+* left alone, leakage frees the nominal core only after milliseconds, so 60 us shows whether the start-up acts
+* within the row's 50 us
+tran 100n 60u
 
 let running = v(xdut.xcore.xptat_sr1) gt 0.042
 let start_s = vecmin(time*running + 1*(1-running))
-meas tran vr1_end avg v(xdut.xcore.xptat_sr1) from=180u to=200u
-meas tran vcore_end avg v(xdut.vcore) from=180u to=200u
+meas tran vr1_end avg v(xdut.xcore.xptat_sr1) from=40u to=60u
+meas tran vcore_end avg v(xdut.vcore) from=40u to=60u
 let vr1_mv = vr1_end*1000
 let vcore_mv = vcore_end*1000
 echo "vr1_mv = $&vr1_mv"
@@ -35,7 +36,7 @@ if start_s lt 1
   let start_us = start_s*1e6
   echo "start_us = $&start_us"
 else
-  echo "core still on its zero-current state after 200 us"
+  echo "core still on its zero-current state after 60 us"
   echo "start_us = failed"
 end
 .endc

@@ -7,7 +7,7 @@ nelda-ref settling after the supply returns from an interruption
 * over 1 us (first copy) or 10 us (second copy); en and range follow the supply pin through 1 kohm
 .param toff=20u back={11u+toff}
 .csparam back={back}
-.csparam stop={back+80u}
+.csparam stop={back+60u}
 vsup1 vsup1 0 pwl(0 {vdd} 10u {vdd} 11u 0 {back} 0 {back+1u} {vdd})
 rsup1 vsup1 vdd1 10
 ren1 vdd1 en1 1k
@@ -36,6 +36,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vref1 vref2 xdut1.xcore.xptat_sr1 xdut2.xcore.xptat_sr1
+
+* The off time costs as much as the running circuit at a fixed step, so the step is held to 200 ns only:
+* the settling times moved by under 0.2 us against a 50 ns step at ss_cold.
 tran 200n $&stop
 meas tran vr1_1 find v(xdut1.xcore.xptat_sr1) at=5u
 meas tran vr1_2 find v(xdut2.xcore.xptat_sr1) at=5u
@@ -44,12 +47,16 @@ let vr1_10us_mv = vr1_2*1000
 echo "vr1_1us_mv = $&vr1_1us_mv"
 echo "vr1_10us_mv = $&vr1_10us_mv"
 
-* time from the start of the return ramp
-let vref_1us = v(vref1)
-let vref_10us = v(vref2)
-let since_return = time - back
-setscale since_return
-wrdata interrupt.txt vref_1us vref_10us
+* a core that was not running before the interruption leaves no data, so the settling fails
+if (vr1_1us_mv lt 42) | (vr1_1us_mv gt 108) | (vr1_10us_mv lt 42) | (vr1_10us_mv gt 108)
+  echo "core check failed: v(r1) out of range before the interruption"
+else
+  let vref_1us = v(vref1)
+  let vref_10us = v(vref2)
+  let since_return = time - back
+  setscale since_return
+  wrdata interrupt.txt vref_1us vref_10us
+end
 .endc
 
 .end

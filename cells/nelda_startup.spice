@@ -16,7 +16,7 @@ xmc2 SENSE VBPC SC VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 p
 xmn SENSE ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * leaker, a sink that needs no core current: 11 to 61 nA, a quarter of the pull-down or less.
-* the sense node keeps up to 0.64 V through a supply interruption at -40 C, clamped by the drain of xmc2 to the
+* the sense node keeps about 0.6 V through a supply interruption at -40 C, clamped by the drain of xmc2 to the
 * dead supply, and the leaker takes it under the first inverter's threshold within a few us of the return.
 * four long devices set 100 to 320 nA, off while disabled, and xld mirrors that down nine times
 xlc1 LC1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -39,6 +39,12 @@ RUNS = [
     ("decap", ["decap"], list(CORNERS), None),
 ]
 
+# supply interruptions that CI leaves out: 1 ms off at ss_cold, and tt and ff at -40 C and 1.62 V
+INTERRUPTIONS = [
+    ("interrupt_long", ["ss_cold"], ["toff=1m"]),
+    ("interrupt_cold", ["tt", "ff_hot"], ["temp=-40", "vdd=1.62", "toff=20u,200u"]),
+]
+
 
 def specification(benches):
     """Rows judged by these benches, less those held to the typical corner, mismatch rows and repeats."""
@@ -80,15 +86,20 @@ def simulate(name, command):
     return seconds
 
 
-def run(name, benches, corners, supplies, jobs=CORES):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
-               "--at", "temp=" + ",".join(map(str, TEMPS))]
-    if supplies:
-        command += ["--at", "vdd=" + ",".join(map(str, supplies))]
+def sweep(supplies):
+    at = ["temp=" + ",".join(map(str, TEMPS))]
+    return at + ["vdd=" + ",".join(map(str, supplies))] if supplies else at
+
+
+def run(name, benches, corners, at, jobs=CORES):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners)]
+    for setting in at:
+        command += ["--at", setting]
     command += ["-j", str(jobs), "--out", str(OUT / name)]
     seconds = simulate(name, command)
 
-    # signoff exits 1 on any missed row, so only a missing table means that the run itself broke
+    # signoff exits 1 on any missed row, so only a missing table means that the run itself broke;
+    # a run that gave no value stays in as None
     figures = {}
     values = OUT / name / "spec" / "values.csv"
     if not values.exists():
@@ -96,9 +107,27 @@ def run(name, benches, corners, supplies, jobs=CORES):
         return command, seconds, figures
     with open(values) as stream:
         for line in csv.DictReader(stream):
-            if line["value"]:
-                figures[line["row"], line["where"]] = float(line["value"])
+            figures[line["row"], line["where"]] = float(line["value"]) if line["value"] else None
     return command, seconds, figures
+
+
+def interruptions(jobs):
+    """The supply interruptions of INTERRUPTIONS, judged by the rows of bench interrupt."""
+    rows = {row["name"]: row for row in specification(["interrupt"])}
+    table = [("where", "row", "figure", "limit", "verdict")]
+    commands, total = [], 0.0
+    for name, corners, at in INTERRUPTIONS:
+        command, seconds, figures = run(name, ["interrupt"], corners, at, jobs)
+        total += seconds
+        commands += [f"{name}, {seconds:.0f} s::", "", "    " + shlex.join(command), ""]
+        if not figures:
+            table.append((" ".join(corners + at), "every row", "none", "", "failed, no figure"))
+        for (row_name, where), value in sorted(figures.items()):
+            if row_name in rows:
+                row = rows[row_name]
+                shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
+                table.append((where, row_name, shown, limit_text(row), verdict(row, value)))
+    return table, commands, total
 
 
 def simple_table(table):
@@ -201,7 +230,17 @@ def arguments(argv):
     parser.add_argument("--vdd", type=float, default=1.62)
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=CORES, help="parallel ngspice runs")
+    parser.add_argument("--interrupt", action="store_true", help="run the supply interruptions alone")
     return parser.parse_args(argv)
+
+
+def interruptions_only(jobs):
+    table, commands, total = interruptions(jobs)
+    lines = [f"Commit {git('log', '-1', '--format=%h')}.", "", f"Total wall time {total:.0f} s.", "", *commands,
+             *simple_table(table), ""]
+    (OUT / "interruptions.rst").write_text("\n".join(lines))
+    print("\n".join(lines))
+    return 0 if all(line[-1] == "met" for line in table[1:]) else 1
 
 
 def main(argv=None):
@@ -209,6 +248,8 @@ def main(argv=None):
     OUT.mkdir(parents=True, exist_ok=True)
     if options.bench:
         return sampled(options.bench, options.corner, options.temp, options.vdd, options.samples, options.jobs)
+    if options.interrupt:
+        return interruptions_only(options.jobs)
 
     points = [(corner, temp, vdd) for corner in CORNERS for temp in TEMPS for vdd in SUPPLIES
               if (corner, temp, vdd) not in SIGNOFF_POINTS]
@@ -217,7 +258,7 @@ def main(argv=None):
     commands, total = [], 0.0
 
     for name, benches, corners, supplies in RUNS:
-        command, seconds, figures = run(name, benches, corners, supplies, jobs=options.jobs)
+        command, seconds, figures = run(name, benches, corners, sweep(supplies), jobs=options.jobs)
         total += seconds
         commands += [f"{name}, {seconds:.0f} s::", "", "    " + shlex.join(command), ""]
         rows = specification(benches)
@@ -231,15 +272,22 @@ def main(argv=None):
                 if line[-1] != "met":
                     misses.append((f"{corner}, {temp} C, {vdd} V", *line[1:]))
 
+    table, interruption_commands, seconds = interruptions(options.jobs)
+    total += seconds
+    commands += interruption_commands
+    misses += [line for line in table[1:] if line[-1] != "met"]
+
     changes = git("status", "--short", "cells", "layout", "benches") or "none"
     lines = [f"Commit {git('log', '-1', '--format=%h')}, changes under cells, layout and benches "
              "(git status --short cells layout benches)::", "",
              *("    " + line for line in changes.splitlines()), "",
              f"Total wall time {total:.0f} s.", "", *commands]
     lines += ["Missed and failed", "~" * 17, "", *(simple_table(misses) if len(misses) > 1 else ["none"]), ""]
-    for (corner, temp, vdd), table in tables.items():
+    for (corner, temp, vdd), point_table in tables.items():
         title = f"{CORNERS[corner]}, {temp} C, {vdd} V ({corner})"
-        lines += [title, "~" * len(title), "", *simple_table(table), ""]
+        lines += [title, "~" * len(title), "", *simple_table(point_table), ""]
+    title = "Supply interruptions"
+    lines += [title, "~" * len(title), "", *simple_table(table), ""]
     (OUT / "figures.rst").write_text("\n".join(lines))
     print(f"{OUT / 'figures.rst'}: {total:.0f} s, {len(misses) - 1} rows missed or failed")
     return 1 if any(line[-1] in ("missed", "failed, no figure") for line in misses[1:]) else 0

@@ -35,3 +35,25 @@ def test_worst_sample_by_its_margin():
 def test_sample_without_its_figure_is_worst():
     assert crossings.worst_sample(ROW, {1: {"pm_deg": 66.2}, 2: {}}) == (2, None)
     assert crossings.verdict(ROW, None) == "failed, no figure"
+
+
+def test_interruptions_judged_by_the_interrupt_rows(monkeypatch):
+    runs = {
+        "interrupt_long": {("return_1us", "ss_cold toff=1m vdd=1.62"): 13.3, ("return_10us", "ss_cold toff=1m vdd=1.62"): 61.0,
+                           ("vref", "ss_cold"): 900.0},
+        "interrupt_cold": {("return_1us", "tt temp=-40.0 toff=20u vdd=1.62"): None},
+    }
+    monkeypatch.setattr(crossings, "run", lambda name, benches, corners, at, jobs: (["signoff"], 1.0, runs[name]))
+    table, commands, total = crossings.interruptions(jobs=1)
+    assert total == 2.0
+    assert table[1:] == [
+        ("ss_cold toff=1m vdd=1.62", "return_10us", "61 us", "at most 50 us", "missed"),
+        ("ss_cold toff=1m vdd=1.62", "return_1us", "13.3 us", "at most 50 us", "met"),
+        ("tt temp=-40.0 toff=20u vdd=1.62", "return_1us", "none", "at most 50 us", "failed, no figure"),
+    ]
+
+
+def test_interruption_run_without_figures_fails(monkeypatch):
+    monkeypatch.setattr(crossings, "run", lambda name, benches, corners, at, jobs: (["signoff"], 1.0, {}))
+    table, commands, total = crossings.interruptions(jobs=1)
+    assert [line[-1] for line in table[1:]] == ["failed, no figure", "failed, no figure"]
