@@ -25,7 +25,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(en) v(range)
-tran 20n 650u
+* a 50 ns step moved the settling times by at most 0.11 us against 20 ns at the three corners
+tran 50n 650u
 
 meas tran vref_hi avg v(vref) from=140u to=150u
 meas tran vref_lo avg v(vref) from=290u to=300u

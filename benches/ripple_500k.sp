@@ -36,7 +36,9 @@ echo "core_vr1_mv = $&core_vr1_mv"
 echo "core_vcore_mv = $&core_vcore_mv"
 if (core_vr1_mv gt 42) & (core_vr1_mv lt 108) & (core_vcore_mv gt 225) & (core_vcore_mv lt 900)
   save vref vdd
-  tran 2n 50u
+
+  * a 5 ns step gave the peaks of a 2 ns step within 0.03 uV at the three corners
+  tran 5n 50u
   let vdd_pin = v(vdd)
   wrdata ripple_500k.txt vref vdd_pin
 else
