@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(en) v(range)
-* a 50 ns step moved the settling times by at most 0.11 us against 20 ns at the three corners
+* a 50 ns step moved the settling times by at most 0.4 us against 20 ns (reenable at tt)
 tran 50n 650u
 
 meas tran vref_hi avg v(vref) from=140u to=150u

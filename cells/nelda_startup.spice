@@ -18,7 +18,7 @@ xmn SENSE ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=
 * leaker, a sink that needs no core current: 11 to 61 nA, a quarter of the pull-down or less.
 * the sense node keeps about 0.6 V through a supply interruption at -40 C, clamped by the drain of xmc2 to the
 * dead supply, and the leaker takes it under the first inverter's threshold within a few us of the return.
-* four long devices set 100 to 320 nA, off while disabled, and xld mirrors that down nine times
+* four long devices set 100 to 320 nA, off while disabled, which xld mirrors into xleak at a ninth of the width
 xlc1 LC1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xlc2 LC2 VSS LC1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xlc3 LC3 VSS LC2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -97,6 +97,33 @@ The crossing tables hold no mismatch. One bench can be run with mismatch samples
 
 Each sample's figures are read from its run folder, and a sample whose log holds an ngspice error counts as one without figures. For every row judged on the bench, the sample with the least margin is reported, in build/crossings/samples_BENCH_CORNER.rst. The command exits 1 when a row is missed, when a sample gives no figure, or when fewer samples than asked for were run.
 
+Supply interruptions
+~~~~~~~~~~~~~~~~~~~~
+
+CI holds rows return_1us and return_10us (bench interrupt) after 20 and 200 us off at both supply ends of the three sign-off corners. ``make crossings`` also runs the cases that CI leaves out for time: 1 ms off at ss_cold, and tt and ff processes at -40 C and 1.62 V, where the start-up's sense node keeps the most charge. The same two rows judge them. The commands run alone with ``build/venv/bin/python -m nelda.crossings --interrupt``, which writes build/crossings/interruptions.rst::
+
+    signoff sim crossings/nelda_crossings.toml interrupt --corner ss_cold --at toff=1m -j 6 --out build/crossings/interrupt_long
+    signoff sim crossings/nelda_crossings.toml interrupt --corner tt,ff_hot --at temp=-40 --at vdd=1.62 --at toff=20u,200u -j 6 --out build/crossings/interrupt_cold
+
+The figures below come from ``build/venv/bin/python -m nelda.crossings --interrupt --jobs 6`` at commit 597dc08, which took 179 s of wall time (117 s and 62 s). The core is simulated from its extraction. Settling is counted from the start of the return ramp.
+
+====================================  ===========  ========  =============  =======
+where                                 row          figure    limit          verdict
+====================================  ===========  ========  =============  =======
+ss_cold toff=1m vdd=1.62              return_1us   13.31 us  at most 50 us  met
+ss_cold toff=1m vdd=1.98              return_1us   11.69 us  at most 50 us  met
+ss_cold toff=1m vdd=1.62              return_10us  24.55 us  at most 50 us  met
+ss_cold toff=1m vdd=1.98              return_10us  20.04 us  at most 50 us  met
+tt temp=-40.0 toff=20u vdd=1.62       return_1us   13.95 us  at most 50 us  met
+tt temp=-40.0 toff=200u vdd=1.62      return_1us   14.27 us  at most 50 us  met
+tt temp=-40.0 toff=20u vdd=1.62       return_10us  22.02 us  at most 50 us  met
+tt temp=-40.0 toff=200u vdd=1.62      return_10us  21.96 us  at most 50 us  met
+ff_hot temp=-40.0 toff=20u vdd=1.62   return_1us   11.75 us  at most 50 us  met
+ff_hot temp=-40.0 toff=200u vdd=1.62  return_1us   9.097 us  at most 50 us  met
+ff_hot temp=-40.0 toff=20u vdd=1.62   return_10us  19.4 us   at most 50 us  met
+ff_hot temp=-40.0 toff=200u vdd=1.62  return_10us  19.27 us  at most 50 us  met
+====================================  ===========  ========  =============  =======
+
 Results
 -------
 

@@ -29,7 +29,7 @@ Each figure names its source:
 - schematic: a run of block schematics only (the core's four blocks wired as in nelda_core for rows kick, iptat and core_headroom).
 - model: ``nelda/model.py``, from block runs of the schematics at the same corner.
 
-Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit 795efb5, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
+Every figure comes from run A, the whole ``signoff run signoff/nelda_ref.toml`` in ``.ci/run`` on a clean clone of commit 597dc08, or from run B, ``signoff run signoff/nelda_core.toml`` in the same run. The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.62 V, -40 C) and ff_hot (ff, res and cap low, 1.98 V, 85 C). Minimum and maximum are taken over the three corners, and the typical value is the one at tt. Rows marked at both supplies run at 1.62 and 1.98 V at every corner.
 
 Pins
 ----
@@ -132,22 +132,22 @@ All figures are on the 0.9 V range unless the row says otherwise.
    * - output mismatch sigma at 27 C, 30 samples
      - at most 10
      -
-     - 6.35
+     - 6.48
      -
      - mV
      - extracted core, row mismatch
    * - output mismatch sigma at ss_cold and ff_hot, 30 samples each
      - at most 10
-     - 5.87
+     - 5.96
      -
-     - 7.00
+     - 7.22
      - mV
      - extracted core, row mismatch_extremes
    * - output in every mismatch sample, 90 samples
      - 810 to 990
-     - 880.9
+     - 881.6
      -
-     - 911.9
+     - 912.2
      - mV
      - extracted core, row mismatch_window
    * - DC supply rejection at VREF
@@ -168,28 +168,28 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - at least 38
      - 44.8
      - 47.9
-     - 52.2
+     - 52.0
      - dB
      - extracted core, row psrr_worst
    * - least supply rejection at VREF, 1 Hz to 100 MHz, 0.6 V range
      - at least 38
-     - 49.2
+     - 49.0
      - 52.1
-     - 55.6
+     - 55.3
      - dB
      - extracted core, row psrr_worst_lo
    * - peak deviation under a 50 mV, 10 MHz supply square wave behind 10 ohm
      - at most 10
-     - 0.051
-     - 0.075
-     - 0.095
+     - 0.052
+     - 0.077
+     - 0.097
      - mV
      - extracted core, row ripple
    * - peak deviation under a 50 mV, 500 kHz supply square wave behind 10 ohm
      - at most 1
-     - 0.107
-     - 0.171
-     - 0.252
+     - 0.110
+     - 0.174
+     - 0.255
      - mV
      - extracted core, row ripple_500k
    * - error at each SAR DAC bit decision, 20 MHz bit rate
@@ -202,29 +202,29 @@ All figures are on the 0.9 V range unless the row says otherwise.
    * - output sag under a 1.4 uA load step
      - at most 1
      - 0.46
-     - 0.58
+     - 0.57
      - 0.74
      - mV
      - extracted core, row load_sag
    * - settling after a 1 us supply ramp, both supplies
      - at most 50 (25)
      - 13.1
-     - 14.2 to 15.4
-     - 17.0
+     - 14.3 to 15.4
+     - 16.9
      - us
      - extracted core, rows ramp_1us and quick_ramp_1us
    * - settling after a 10 us supply ramp, both supplies
      - at most 50 (25)
      - 19.7
-     - 21.2 to 23.1
+     - 21.2 to 23.0
      - 24.7
      - us
      - extracted core, rows ramp_10us and quick_ramp_10us
    * - settling from the EN edge, supply steady, both supplies
      - at most 50 (25)
-     - 12.9
-     - 14.1 to 15.4
-     - 16.6
+     - 12.8
+     - 14.1 to 15.3
+     - 16.5
      - us
      - extracted core, rows startup_en and quick_startup_en
    * - settling after the end of a 1 ms supply ramp, both supplies
@@ -234,17 +234,31 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - 0
      - us
      - extracted core, row startup_slow
+   * - settling after a supply interruption of 20 or 200 us, 1 us return ramp, both supplies
+     - at most 50
+     - 6.0
+     - 9.3 to 12.6
+     - 17.6
+     - us
+     - extracted core, row return_1us
+   * - settling after a supply interruption of 20 or 200 us, 10 us return ramp, both supplies
+     - at most 50
+     - 15.2
+     - 17.4 to 20.2
+     - 25.4
+     - us
+     - extracted core, row return_10us
    * - supply current, enabled, DAC idle
      - at most 100 at tt
      -
-     - 75.2
+     - 75.4
      -
      - uA
      - extracted core, row idd
    * - supply current with EN low
      - at most 1000
-     - 0.14
-     - 0.61
+     - 0.15
+     - 0.62
      - 61.0
      - nA
      - extracted core, row idd_off
@@ -257,14 +271,14 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - extracted core, row pm_buf
    * - buffer phase margin in 30 mismatch samples at ss_cold and ff_hot each
      - at least 60
-     - 67.8
+     - 67.4
      -
-     - 73.1
+     - 74.1
      - deg
      - extracted core, row pm_buf_mismatch
    * - CTAT loop phase margin
      - at least 60
-     - 60.9
+     - 60.8
      - 62.8
      - 65.4
      - deg
@@ -320,12 +334,12 @@ The stretch rows gate nothing and are met at every corner:
      - ppm/C
    * - supply rejection at 100 kHz (row psrr_100k)
      - at least 25
-     - 45.3
-     - 49.5
-     - 53.3
+     - 45.2
+     - 49.4
+     - 53.2
      - dB
 
-Both are from the extracted core. At 100 kHz the 0.6 V range gives 49.9 to 57.6 dB.
+Both are from the extracted core. At 100 kHz the 0.6 V range gives 49.8 to 57.4 dB.
 
 Temperature behaviour
 ---------------------
@@ -399,16 +413,20 @@ R1 (res_generic_po) has tc1 = 892 ppm/C and R2 and R3 (res_high_po_1p41) 490 to 
 Supply rejection
 ----------------
 
-The buffer's output device is driven from a PMOS diode at VDD, so its DC supply rejection equals the loop gain, and the least rejection at VREF over 1 Hz to 100 MHz now lies at DC at tt and ss_cold (44.8 dB at ss_cold) and near 400 kHz at ff_hot (52.2 dB). Above about 2 MHz the decoupling carries it.
+The buffer's output device is driven from a PMOS diode at VDD, so its DC supply rejection equals the loop gain, and the least rejection at VREF over 1 Hz to 100 MHz now lies at DC at tt and ss_cold (44.8 dB at ss_cold) and near 400 kHz at ff_hot (52.0 dB). Above about 2 MHz the decoupling carries it.
 
-VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT loop's crossover they follow the supply through the cascodes' capacitance. At ss_cold VX falls from 69.0 dB at DC to 18.5 dB at 500 kHz and 15.8 dB at 1 MHz, and R3's top follows it through M11. Before the filter, VCORE fell in the same way (58.8 dB at DC, 15.1 dB at 1 MHz in the CI run of commit acb6c17), and the buffer passed it to VREF with its gain of 2 up to its crossover near 0.7 MHz, which put the least rejection at VREF at 19.8 dB near 500 kHz. The filter between R3 and VCORE (3.0 Mohm into 22 pF, a pole near 2.4 kHz) now holds VCORE at 53.9 dB or more over the whole band at every corner (ss_cold: 59.9 dB at 100 kHz, 59.0 dB at 500 kHz, 53.9 dB near 16 MHz). The figures are from bench psrr in run A, which writes the rejection of VREF, VCORE and VX.
+VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT loop's crossover they follow the supply through the cascodes' capacitance. At ss_cold VX falls from 69.0 dB at DC to 18.2 dB at 500 kHz and 15.5 dB at 1 MHz, and R3's top follows it through M11. Before the filter, VCORE fell in the same way (58.8 dB at DC, 15.1 dB at 1 MHz in the CI run of commit acb6c17), and the buffer passed it to VREF with its gain of 2 up to its crossover near 0.7 MHz, which put the least rejection at VREF at 19.8 dB near 500 kHz. The filter between R3 and VCORE (3.0 Mohm into 22 pF, a pole near 2.4 kHz) now holds VCORE at 53.8 dB or more over the whole band at every corner (ss_cold: 59.8 dB at 100 kHz, 58.8 dB at 500 kHz, 53.8 dB near 16 MHz). The figures are from bench psrr in run A, which writes the rejection of VREF, VCORE and VX.
 
 .. image:: psrr.png
 
 Start-up, enable and range
 --------------------------
 
-After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (about 0.23 V at ss_cold and 0.3 V at tt) and pauses there for a few microseconds. While VX lies more than about 100 mV under M6's VGS, a second sense node in nelda_startup switches a start current of about 15 uA at ss_cold (a PTAT copy) into NA, the CTAT loop's 55 pF, and the output then climbs to its final value. During start-up the filter resistor RF is bypassed by a switch from the trim tree's output VT to VCORE, so that CF charges to the trimmed tap through the tree (65 kohm of R3 and about 9 kohm of switches into 22 pF). EN low closes the bypass again. At ss_cold and 1.62 V the last 2 us of the 1 % settling are set by the buffer slewing the 1 nF decoupling at about 64 mV/us. The kick's current 40 us after the enable edge is at most 5.1e-8 % of the core current (row kick, schematics of the core's blocks). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.28 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
+After EN rises the start-up kicks VBN until the sense node sees the core current, then releases. The output first rises to the PTAT share of its value (about 0.23 V at ss_cold and 0.3 V at tt) and pauses there for a few microseconds. While VX lies more than about 100 mV under M6's VGS, a second sense node in nelda_startup switches a start current of about 15 uA at ss_cold (a PTAT copy) into NA, the CTAT loop's 55 pF, and the output then climbs to its final value. During start-up the filter resistor RF is bypassed by a switch from the trim tree's output VT to VCORE, so that CF charges to the trimmed tap through the tree (65 kohm of R3 and about 9 kohm of switches into 22 pF). EN low closes the bypass again. At ss_cold and 1.62 V the last 2 us of the 1 % settling are set by the buffer slewing the 1 nF decoupling at about 64 mV/us. The kick's current 40 us after the enable edge is at most 5.0e-8 % of the core current (row kick, schematics of the core's blocks). From a zero-current state held by switch leakage, with every cascode off, the start-up leads the core out within 1.29 us in every one of 90 mismatch samples (row zero_state_release, extracted core).
+
+The sense node keeps part of its charge while the supply is off, held through the drain of its cascoded pull-up, and EN, tied to the supply, clears nothing when the supply returns. Its leaker is therefore a sink of its own, mirrored from a chain of four long PMOS and well under the running pull-down, which takes the node under the first inverter's threshold within a few microseconds of the return. The part then starts as from a discharged chip, whatever the off time.
+
+Rows return_1us and return_10us in the electrical characteristics hold the return after 20 and 200 us off, with EN and RANGE tied to VDD through 1 kohm and the circuit settled before the interruption. Settling is counted from the start of the return ramp, and the latest return falls at ss_cold and 1.62 V. Outside CI, ``make crossings`` runs 1 ms off at ss_cold and tt and ff at -40 C and 1.62 V, which settle in 9.1 to 14.3 us after a 1 us return and 19.3 to 24.6 us after a 10 us one (`Crossing runs <crossings.rst>`_).
 
 The bypass opens when a delay node, preset to VDD while the CTAT loop starts, has been discharged by a replica of R3's current (one PTAT and two CTAT shares), and three inverters drive the switch and, a gate delay later, a half-size dummy on the VCORE side that takes back the switch's charge. The replica depends on the corner only through the high-po sheet resistance, so the release moves mostly with the supply. VREF is ready for a 10-bit conversion when it stays within a quarter LSB (0.22 mV on the 0.9 V range) of its value 310 us after the edge. In every start of run A it is ready before the bypass opens, and the release moves it by less than 0.1 mV.
 
@@ -423,9 +441,9 @@ The bypass opens when a delay node, preset to VDD while the CTAT loop starts, ha
      - unit
      - row (limit)
    * - VREF within 1 % of final
-     - 12.9
-     - 14.1 to 15.4
-     - 16.6
+     - 12.8
+     - 14.1 to 15.3
+     - 16.5
      - us
      - startup_en (50), quick_startup_en (25)
    * - VREF within 0.22 mV of final, middle code
@@ -435,21 +453,21 @@ The bypass opens when a delay node, preset to VDD while the CTAT loop starts, ha
      - us
      - adc_ready (50)
    * - VREF within 0.22 mV of final, codes 000000 and 111111
-     - 18.2
-     - 20.2 to 21.6
-     - 22.2
+     - 18.5
+     - 20.1 to 21.9
+     - 22.3
      - us
      - adc_ready_codes (50)
    * - filter bypass opens
-     - 24.8
+     - 24.7
      - 27.0 to 29.8
      - 29.8
      - us
      - bypass_release (35)
    * - step of VREF when the bypass opens
-     - 0.027
-     - 0.030 to 0.069
-     - 0.076
+     - 0.025
+     - 0.030 to 0.073
+     - 0.080
      - mV
      - bypass_step (0.1)
 
@@ -482,15 +500,15 @@ With EN low every bias is off and VREF is pulled to VSS, within 0.1 uV of it at 
      - us
      - range_up
    * - EN rises after 50 us low, to within 1 %
-     - 12.8
-     - 14.5
-     - 16.4
+     - 12.9
+     - 14.1
+     - 16.3
      - us
      - reenable
 
 .. image:: modes.png
 
-These rows are the project's own, with the 50 us bound of the start-up rows. Row quick_reenable holds the enable pulse to 25 us at both supply ends of every corner (12.8 to 16.4 us). All figures are from the extracted core in run A. VREF returns to its earlier value after the enable pulse.
+These rows are the project's own, with the 50 us bound of the start-up rows. Row quick_reenable holds the enable pulse to 25 us at both supply ends of every corner (12.9 to 16.3 us). All figures are from the extracted core in run A. VREF returns to its earlier value after the enable pulse.
 
 Trim
 ----
@@ -554,24 +572,24 @@ The accuracy after trim is held by bench trim, which runs once per mismatch samp
      - limit
    * - tt
      - 20
-     - 26 to 42
-     - 0.70 mV
-     - 4.10 mV
+     - 22 to 42
+     - 0.66 mV
+     - 4.14 mV
      - 4.5 mV
    * - ss process, passives high
      - 10
-     - 27 to 40
-     - 0.63 mV
-     - 7.29 mV
+     - 23 to 43
+     - 0.53 mV
+     - 6.75 mV
      - 9 mV
    * - ff process, passives low
      - 10
-     - 33 to 45
-     - 0.59 mV
-     - 4.86 mV
+     - 30 to 49
+     - 0.65 mV
+     - 5.82 mV
      - 9 mV
 
-Every sample's code lies at least 18 steps from either end (21 at tt) (rows trim_margin and trim_margin_corners), and the one-shot code of the procedure is within one code of the search's in every sample (rows trim_oneshot and trim_oneshot_corners). The trim leaves the zero-slope temperature in place, so the error over temperature after trim follows each corner's box TC, and at ss_cold the part keeps its drift towards -40 C. The figures are from the extracted core in run A.
+Every sample's code lies at least 14 steps from either end (21 at tt) (rows trim_margin and trim_margin_corners), and the one-shot code of the procedure is within one code of the search's in every sample (rows trim_oneshot and trim_oneshot_corners). The trim leaves the zero-slope temperature in place, so the error over temperature after trim follows each corner's box TC, and at ss_cold the part keeps its drift towards -40 C. The figures are from the extracted core in run A.
 
 DAC load
 --------
@@ -658,7 +676,7 @@ The core and its filter give 56 uV rms and the buffer 54 uV rms, with the same s
 Area and layout
 ---------------
 
-The drawn core measures 186.0 x 258.5 um, 48,206 um² as run B reports it, which misses the 36,000 um² of row core_area (listed in signoff/pending with four recorded floorplans). Its extraction holds 4.32 pF of wiring capacitance, 2.80 pF of it on VSS and 1.62 pF on VDD. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check (``make antenna``) finds no violation. The PMOS mirror is one interdigitated, common-centroid row with a dummy at each end, M1 sits at the centre of a 3 x 3 array with the eight units of M2, and R2 and R3 share one array with both centroids at its middle. The output filter and the trim string and tree are the bottom rows.
+The drawn core measures 186.0 x 259.4 um, 48,377 um² as run B reports it, which misses the 36,000 um² of row core_area (listed in signoff/pending with four recorded floorplans). Its extraction holds 4.41 pF of wiring capacitance, 2.84 pF of it on VSS and 1.67 pF on VDD. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches, and Magic's antenna check (``make antenna``) finds no violation. The PMOS mirror is one interdigitated, common-centroid row with a dummy at each end, M1 sits at the centre of a 3 x 3 array with the eight units of M2, and R2 and R3 share one array with both centroids at its middle. The output filter and the trim string and tree are the bottom rows.
 
 .. image:: layout.png
 

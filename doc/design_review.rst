@@ -251,7 +251,7 @@ Once every row of the specification was met, the landed IP was read again: the c
 Review of the filtered core and the orders that follow it
 ---------------------------------------------------------
 
-The landed core with its filter (commit c223c87) was read again with the orders for the trim, the buffer and the macro, and the cases below came out of that reading. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit 795efb5, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
+The landed core with its filter (commit c223c87) was read again with the orders for the trim, the buffer and the macro, and the cases below came out of that reading. The last column gives what the covering run prints now, in the whole ``signoff run`` of both configurations in ``.ci/run`` on a clean clone of commit 597dc08, unless it says otherwise. In that run the core is simulated from its extracted layout, and the buffer, divider and decoupling from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -268,13 +268,13 @@ The landed core with its filter (commit c223c87) was read again with the orders 
      - medium
      - The core is redrawn from the shared unit devices of layout/kit.py. The mirror is one interdigitated, common-centroid row of finger pairs with a dummy at each end, its sources on a 3 um met4 strap, and a dummy finger closes each row of the M1/M2 array. No dummy rows lie above or below that array, and connections keep one via where a neighbour leaves no room for two. The area target of 36,000 um² was not reached in four floorplans (doc/failures.rst).
      - row core_area in signoff/nelda_core.toml (pending, with the floorplans recorded); LVS and every row on the extraction; the strap drop printed by the layout script
-     - 48,206 um² against 36,000 um²; sources 0.006 to 0.024 mV below the feed at 3.08 uA a unit
+     - 48,377 um² against 36,000 um²; sources 0.006 to 0.024 mV below the feed at 3.08 uA a unit
    * - DR5-1
      - A post-trim accuracy of 4.5 mV cannot hold at ss_cold, because the trim leaves the zero-slope temperature near 85 C there and the -40 C end sits about 4.7 mV above the 27 C value.
      - high
      - The trim scales R3 alone, so the post-trim rows follow each corner's box TC: 4.5 mV at tt and 9 mV at ss_cold and ff_hot, each trimmed at 27 C and 1.8 V and swept from -40 to 85 C at 1.62 and 1.98 V.
      - rows trim_accuracy (30 samples at tt) and trim_accuracy_corners (10 samples at ss_cold and ff_hot), bench trim
-     - at most 4.10 mV at tt and 7.29 mV at ss_cold
+     - at most 4.14 mV at tt and 6.75 mV at ss_cold
    * - DR5-4
      - The trim rows could not enforce the circuit: the step row allowed 0.05 %, no row checked the ±4 % range, and one row cannot hold two sample counts.
      - medium
@@ -286,7 +286,7 @@ The landed core with its filter (commit c223c87) was read again with the orders 
      - high
      - A dummy switch of half the bypass switch's width on the VCORE side, driven by BYPB one gate delay after BYP falls; BYP and BYPB drawn as a pair clear of VCORE and VT (0.25 and 0.28 fF onto VCORE, 0.09 and 0.06 fF onto VT); the release timed by a replica of R3's current, 25 to 30 us after EN. Three attempts at the timer and two couplings met in the drawing are in doc/failures.rst.
      - rows adc_ready, bypass_release and bypass_step at both supply ends of every corner (bench startup, 310 us past the edge)
-     - ready 18.7 to 22.5 us; release 24.8 to 29.8 us; step 0.027 to 0.076 mV
+     - ready 18.7 to 22.5 us; release 24.7 to 29.8 us; step 0.025 to 0.080 mV
    * - DR6-2
      - The mirror's sources hung on one 0.3 um met2 track of 164 um, so the far unit sat 0.73 mV below the near one at the ff_hot PTAT current, about a 1 % copy error between the ends that the extraction cannot show.
      - medium
@@ -310,7 +310,7 @@ The landed core with its filter (commit c223c87) was read again with the orders 
      - high
      - The bypass spans RF alone, from the tree's output VT to VCORE, so CF charges to the trimmed tap.
      - row adc_ready_codes at codes 000000 and 111111 (bench ready_codes)
-     - 18.2 to 22.2 us
+     - 18.5 to 22.3 us
    * - DR7-4
      - The trim as first ordered would have broken the 30-minute budget, with a search, two sweeps and a whole-range code step in every one of about 50 samples.
      - medium
@@ -320,6 +320,12 @@ The landed core with its filter (commit c223c87) was read again with the orders 
    * - DR7-5
      - The bypass opened 47 to 50 us after EN at ss_cold, so a release once VR3 is within 0.1 mV would leave up to 0.2 mV at VREF, decaying with 66 us, past the 50 us of adc_ready.
      - medium
-     - The release follows the replica timer, 24.8 to 29.8 us after EN at every corner and both supply ends of the extracted core. In every start VREF is already within a quarter LSB of its final value before the bypass opens, and the release moves it by less than 0.1 mV.
+     - The release follows the replica timer, 24.7 to 29.8 us after EN at every corner and both supply ends of the extracted core. In every start VREF is already within a quarter LSB of its final value before the bypass opens, and the release moves it by less than 0.1 mV.
      - rows bypass_release, bypass_step and adc_ready (bench startup)
-     - release at most 29.8 us; ready at most 22.5 us, 4.9 to 9.3 us before the release
+     - release at most 29.8 us; ready at most 22.5 us, 4.8 to 9.3 us before the release
+   * - DR8-1
+     - After a supply interruption at -40 C the sense node kept about 0.6 V and read as running.
+     - high
+     - XLEAK mirrors a sink of its own.
+     - rows return_1us and return_10us
+     - at most 17.6 and 25.4 us

@@ -341,3 +341,10 @@ Trim search by code changes
 ---------------------------
 
 Each change of the trim code, by an operating point after ``alter`` or a step of a ``.dc`` sweep of the code source, failed direct Newton and fell back to gmin stepping (650 to 750 iterations against 75 for the first operating point), and the cause was not found. A sweep of all 64 codes took 37 s and a trim sample 54 s at tt. The search now visits eight codes by successive approximation (21 s a sample on the schematic), and the sweep of all codes runs only in trim_codes, once per corner. Two slips were met in the bench itself: ``<`` in a ``.control`` expression was read as an input redirection, so the search measured one code twice (the expressions use ``lt``, ``le`` and ``ge``), and a settling time measured against VREF at the end of the run, still 0.07 mV short, read 61 us for a one-step change where the operating point of the new code gives 70 us.
+
+Sense node after a supply interruption
+--------------------------------------
+
+With the circuit settled, the supply cut for 20 us and then restored over 1 us, VREF at ss_cold and 1.62 V was still moving by 661 mV 60 to 80 us after the return, and after 200 us or 1 ms off it was still within 5 mV of ground 80 us after the return. At tt and ff processes at -40 C and 1.62 V no 1 us return settled within 80 us, and at ss_cold and 1.98 V the 10 us return after 20 us off took 50.1 us (bench interrupt on the extracted core, ``signoff sim signoff/nelda_ref.toml interrupt`` at commit 5045869, with the 80 us window of that commit). Every start bench began from a chip at 0 V or from an EN edge, which clears SENSE through XCLR, and neither holds after an interruption. While the supply is off SENSE can only discharge into the dead supply through the drain of XMC2, and it sat at 0.58 V through the interruption and 0.62 V after the return in a scratch run of the schematic at ss_cold. XCLR needs ENB, which needs the supply, and the leaker of that time, an NMOS held off, leaks almost nothing at -40 C. The first inverter read the kept charge as a running core, so the kick stayed off while the PTAT core sat in its zero-current state, until leakage or a drift of VBP started it.
+
+XLEAK is now a mirror of a sink that needs no core current. Four PMOS of 0.42/15 um in series from VDD (the first on ENB, so nothing flows while disabled) set 100 to 320 nA in XLD, which mirrors it into XLEAK at a width ratio of nine, 11 to 61 nA against a pull-down of 196 to 339 nA in the running core (operating points of the core's block schematics at the three corners and six crossings of supply and temperature). It takes SENSE under the inverter's threshold within a few microseconds of the return, whatever the off time. Two first cuts were run on the schematic at the same points. A chain of 0.42/20 um into a mirror of 2.5 to 0.42 um gave 24 to 79 nA, but split over two rows of the drawing it cost two tracks and two spine columns, and the lane then reached the mirror. A chain of 0.42/13 um, short enough for the free end of the long PMOS row, into the same ratio gave 19 to 92 nA and left SENSE at only 1.21 V in the running core at ff, -40 C and 1.98 V, against 1.79 V now. XCS keeps its 16 um² as 10/1.6 um, so that the NMOS rows keep their width. With the new tracks the channels moved, and the met4 of BYPB's spine jump came 0.035 um from the NA tap strap (Magic met4.2 and KLayout m4.2), so the jump is now 1.8 um long in place of 2.6 um. The returns now settle in 6.0 to 17.6 us after a 1 us ramp and in 15.2 to 25.4 us after a 10 us ramp at both supply ends of every corner (CI run of commit 597dc08), and 1 ms off at ss_cold and tt and ff at -40 C and 1.62 V settle in 9.1 to 24.6 us (``python -m nelda.crossings --interrupt`` at commit 597dc08).

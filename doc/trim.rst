@@ -91,29 +91,29 @@ Three command benches of signoff/nelda_ref.toml check the trim on the extracted 
      - one-shot against found code
    * - tt
      - 20
-     - 26 to 42
-     - 0.70 mV
-     - 4.10 mV
+     - 22 to 42
+     - 0.66 mV
+     - 4.14 mV
      - 4.5 mV
      - 21 codes
      - 1 codes
    * - ss, passives high
      - 10
-     - 27 to 40
-     - 0.63 mV
-     - 7.29 mV
+     - 23 to 43
+     - 0.53 mV
+     - 6.75 mV
      - 9 mV
-     - 23 codes
-     - 0 codes
+     - 20 codes
+     - 1 codes
    * - ff, passives low
      - 10
-     - 33 to 45
-     - 0.59 mV
-     - 4.86 mV
+     - 30 to 49
+     - 0.65 mV
+     - 5.82 mV
      - 9 mV
-     - 18 codes
-     - 0 codes
+     - 14 codes
+     - 1 codes
 
-Every figure above comes from the whole ``signoff run signoff/nelda_ref.toml`` of ``.ci/run`` on a clean clone of commit 795efb5, with the core simulated from its extracted layout and the buffer, divider and decoupling from their schematics. The rows trim_error, trim_accuracy, trim_margin and trim_oneshot hold the figures at tt, and their ``_corners`` rows at ss_cold and ff_hot, each trimmed at 27 C and 1.8 V. Rows trim_step, trim_step_min, trim_range and trim_range_hi hold the step and range at every corner.
+Every figure above comes from the whole ``signoff run signoff/nelda_ref.toml`` of ``.ci/run`` on a clean clone of commit 597dc08, with the core simulated from its extracted layout and the buffer, divider and decoupling from their schematics. The rows trim_error, trim_accuracy, trim_margin and trim_oneshot hold the figures at tt, and their ``_corners`` rows at ss_cold and ff_hot, each trimmed at 27 C and 1.8 V. Rows trim_step, trim_step_min, trim_range and trim_range_hi hold the step and range at every corner.
 
 The error over temperature after trim has three parts of either sign: the residue of the trim (at most half a step, 0.7 mV), the supply term (about 1.6 mV between 1.62 and 1.98 V at tt) and the drift towards the ends of the temperature range, which the trim does not change because it leaves the zero-slope temperature in place. Mismatch of the ΔVGS pair scales the PTAT term alone, so it tilts the curve as well as moving it, and the tilt stays after trim.
