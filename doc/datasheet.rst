@@ -150,42 +150,42 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - 912.2
      - mV
      - extracted core, row mismatch_window
-   * - DC supply rejection at VREF
+   * - DC supply rejection at VREF, EN and RANGE on a quiet source
      - at least 40
      - 44.8
      - 47.9
      - 62.2
      - dB
      - extracted core, row psrr_dc
-   * - DC supply rejection at VREF, 0.6 V range
+   * - DC supply rejection at VREF, 0.6 V range, EN and RANGE on a quiet source
      -
      - 49.5
      - 52.1
      - 64.0
      - dB
      - extracted core, bench psrr
-   * - least supply rejection at VREF, 1 Hz to 100 MHz
+   * - least supply rejection at VREF, 1 Hz to 100 MHz, EN and RANGE on a quiet source
      - at least 38
      - 44.8
      - 47.9
      - 52.0
      - dB
      - extracted core, row psrr_worst
-   * - least supply rejection at VREF, 1 Hz to 100 MHz, 0.6 V range
+   * - least supply rejection at VREF, 1 Hz to 100 MHz, 0.6 V range, EN and RANGE on a quiet source
      - at least 38
      - 49.0
      - 52.1
      - 55.3
      - dB
      - extracted core, row psrr_worst_lo
-   * - peak deviation under a 50 mV, 10 MHz supply square wave behind 10 ohm
+   * - peak deviation under a 50 mV, 10 MHz supply square wave behind 10 ohm, EN and RANGE on a quiet source
      - at most 10
      - 0.052
      - 0.077
      - 0.097
      - mV
      - extracted core, row ripple
-   * - peak deviation under a 50 mV, 500 kHz supply square wave behind 10 ohm
+   * - peak deviation under a 50 mV, 500 kHz supply square wave behind 10 ohm, EN and RANGE on a quiet source
      - at most 1
      - 0.110
      - 0.174
@@ -312,7 +312,7 @@ All figures are on the 0.9 V range unless the row says otherwise.
      - mV
      - model against extracted core, bench model
 
-Limits in parentheses are the project's own quick rows, at both supply ends of every corner.
+Limits in parentheses are the project's own quick rows, at both supply ends of every corner. In the supply rejection and ripple rows, EN and RANGE are driven through 1 kohm from a quiet source of their own, which carries neither the AC signal nor the ripple of the supply, TRIM5 is tied to the VDD pin and TRIM0 to TRIM4 to VSS. At ff_hot their figures hold only under that drive (see Supply rejection).
 
 The stretch rows gate nothing and are met at every corner:
 
@@ -332,7 +332,7 @@ The stretch rows gate nothing and are met at every corner:
      - 19.2
      -
      - ppm/C
-   * - supply rejection at 100 kHz (row psrr_100k)
+   * - supply rejection at 100 kHz, EN and RANGE on a quiet source (row psrr_100k)
      - at least 25
      - 45.2
      - 49.4
@@ -413,7 +413,7 @@ R1 (res_generic_po) has tc1 = 892 ppm/C and R2 and R3 (res_high_po_1p41) 490 to 
 Supply rejection
 ----------------
 
-The buffer's output device is driven from a PMOS diode at VDD, so its DC supply rejection equals the loop gain, and the least rejection at VREF over 1 Hz to 100 MHz now lies at DC at tt and ss_cold (44.8 dB at ss_cold) and near 400 kHz at ff_hot (52.0 dB). Above about 2 MHz the decoupling carries it.
+The supply rejection and ripple figures are taken with EN and RANGE held by a source that does not follow VDD, through 1 kohm, with TRIM5 on the VDD pin and TRIM0 to TRIM4 on VSS. Under that drive the buffer's output device, driven from a PMOS diode at VDD, makes the DC supply rejection equal to the loop gain, and the least rejection at VREF over 1 Hz to 100 MHz lies at DC at tt and ss_cold (44.8 dB at ss_cold) and near 400 kHz at ff_hot (52.0 dB). Above about 2 MHz the decoupling carries it. The ff_hot figures hold only under that drive. With EN tied to VDD, as a user ties it or drives it from logic on the same supply, EN itself reaches VREF at ff_hot through the leakage of the switches that it gates, so the rejection there is lower and its least value lies at DC. No bench of the project runs that drive, so no figure is given for it.
 
 VCORE and VX are resistor-loaded nodes fed by PMOS cascodes, and above the CTAT loop's crossover they follow the supply through the cascodes' capacitance. At ss_cold VX falls from 69.0 dB at DC to 18.2 dB at 500 kHz and 15.5 dB at 1 MHz, and R3's top follows it through M11. Before the filter, VCORE fell in the same way (58.8 dB at DC, 15.1 dB at 1 MHz in the CI run of commit acb6c17), and the buffer passed it to VREF with its gain of 2 up to its crossover near 0.7 MHz, which put the least rejection at VREF at 19.8 dB near 500 kHz. The filter between R3 and VCORE (3.0 Mohm into 22 pF, a pole near 2.4 kHz) now holds VCORE at 53.8 dB or more over the whole band at every corner (ss_cold: 59.8 dB at 100 kHz, 58.8 dB at 500 kHz, 53.8 dB near 16 MHz). The figures are from bench psrr in run A, which writes the rejection of VREF, VCORE and VX.
 
@@ -685,6 +685,7 @@ The buffer, divider and decoupling are not drawn. Their device area is 0.109 mmÂ
 Not verified
 ------------
 
+- Supply rejection and ripple are simulated only with EN and RANGE on a source of their own, not with EN tied to VDD (see Supply rejection).
 - The buffer, divider and decoupling are simulated from their schematics with estimated wire loads. They have no layout, DRC, LVS or extraction, and the whole IP has no top-level LVS.
 - The model is checked against the transistors on the 0.9 V output over temperature at the three corners only. It is not compared on supply, mismatch or transient behaviour.
 - Noise is an estimate from .noise at each corner's operating point. No transient noise, and no noise of the DAC's switching, was simulated.

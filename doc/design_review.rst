@@ -329,3 +329,9 @@ The landed core with its filter (commit c223c87) was read again with the orders 
      - XLEAK mirrors a sink of its own.
      - rows return_1us and return_10us
      - at most 17.6 and 25.4 us
+   * - DR8-2
+     - The datasheet's rejection figures at ff_hot hold only with EN on a quiet source, a drive that its pin table did not describe.
+     - low
+     - The drive is stated and the ff_hot statements narrowed.
+     - datasheet, supply rejection
+     - —

@@ -107,7 +107,7 @@ The project's own rows, from the design review and the block runs:
 | return_1us, settling after the supply returns over 1 us from 20 or 200 us off | at most 50 us | 17.6 us | ss_cold, 1.62 V | extracted core |
 | return_10us, the same over a 10 us return ramp | at most 50 us | 25.4 us | ss_cold, 1.62 V | extracted core |
 
-quick_ramp_10us holds with 0.34 us to spare at ss_cold and 1.62 V. After a supply interruption of 20 or 200 us, with the circuit settled before it and EN tied to the supply, VREF is within 1 % again 6.0 to 17.6 us after the start of a 1 us return ramp and 15.2 to 25.4 us after the start of a 10 us one, at both supply ends of every corner (rows return_1us and return_10us). While the bypass is on, CF charges from R3's tap through the selected path of the tree, so the switches are 1.68 um wide, and the last part of the start is the buffer slewing the 1 nF decoupling.
+The benches psrr, ripple and ripple_500k drive EN and RANGE from a quiet source of their own, and the datasheet's section on supply rejection says why their figures at ff_hot hold only under that drive. quick_ramp_10us holds with 0.34 us to spare at ss_cold and 1.62 V. After a supply interruption of 20 or 200 us, with the circuit settled before it and EN tied to the supply, VREF is within 1 % again 6.0 to 17.6 us after the start of a 1 us return ramp and 15.2 to 25.4 us after the start of a 10 us one, at both supply ends of every corner (rows return_1us and return_10us). While the bypass is on, CF charges from R3's tap through the selected path of the tree, so the switches are 1.68 um wide, and the last part of the start is the buffer slewing the 1 nF decoupling.
 
 signoff/nelda_core.toml holds the drawn core to its own row vcore, the core voltage with the amplifier as its load, 447.7 to 452.4 mV against 405 to 495 mV on the extraction at every corner, and to row core_area. The core measures 48,377 um² against at most 36,000 um², so core_area is the one row left open: four floorplans, each LVS, DRC and antenna clean, are recorded in doc/floorplans and named by the row's `out_of_reach`, and `signoff/pending` lists it. The outlines of the blocks alone take 31,610 um², so the capacitor bands and the full-width n-well band must be replanned to meet it.
 
