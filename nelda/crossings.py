@@ -120,13 +120,13 @@ def interruptions(jobs):
         command, seconds, figures = run(name, ["interrupt"], corners, at, jobs)
         total += seconds
         commands += [f"{name}, {seconds:.0f} s::", "", "    " + shlex.join(command), ""]
-        if not figures:
+        judged = [(where, row_name, value) for (row_name, where), value in sorted(figures.items()) if row_name in rows]
+        if not judged:
             table.append((" ".join(corners + at), "every row", "none", "", "failed, no figure"))
-        for (row_name, where), value in sorted(figures.items()):
-            if row_name in rows:
-                row = rows[row_name]
-                shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
-                table.append((where, row_name, shown, limit_text(row), verdict(row, value)))
+        for where, row_name, value in judged:
+            row = rows[row_name]
+            shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
+            table.append((where, row_name, shown, limit_text(row), verdict(row, value)))
     return table, commands, total
 
 

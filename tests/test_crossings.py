@@ -57,3 +57,10 @@ def test_interruption_run_without_figures_fails(monkeypatch):
     monkeypatch.setattr(crossings, "run", lambda name, benches, corners, at, jobs: (["signoff"], 1.0, {}))
     table, commands, total = crossings.interruptions(jobs=1)
     assert [line[-1] for line in table[1:]] == ["failed, no figure", "failed, no figure"]
+
+
+def test_interruption_run_without_its_rows_fails(monkeypatch):
+    figures = {("vref", "ss_cold"): 900.0}
+    monkeypatch.setattr(crossings, "run", lambda name, benches, corners, at, jobs: (["signoff"], 1.0, figures))
+    table, commands, total = crossings.interruptions(jobs=1)
+    assert [line[-1] for line in table[1:]] == ["failed, no figure", "failed, no figure"]
