@@ -162,7 +162,7 @@ The whole `.ci/run` on a clean clone with an empty HOME took 27 min 11 s of wall
 | tc | 3 | 0.26 |
 | load, trim_settle, main, noise, kick, iq_off, stab_ctat, psrr, ptat, iq, headroom, core_headroom, decap | 33 | 0.76 |
 
-The run time of a bench varies from run to run on this machine: the clean-clone run of commit 925b8a7, with modes at 20 ns and ripple_500k at 2 ns, took 33 min 36 s, with modes alone at 4.2 min. signoff starts the benches in the order of their rows, so the rows of trim_codes stand before those of the trim samples, whose short runs fill the end of the group. Benches that average a settled output (main, mismatch, iq, iq_off, load) step at 100 ns, which left their figures unchanged where it was checked (`signoff sim` of mismatch at tt, 898.71 mV at both 20 and 100 ns). ready_codes and modes step at 50 ns (modes moved by at most 0.39 us against 20 ns, reenable at tt, between the clean-clone runs of 925b8a7 and 597dc08), ripple_500k at 5 ns (the same peaks as at 2 ns within 0.03 uV at the three corners), and interrupt at 200 ns (under 0.2 us against 50 ns at ss_cold). startup and ramp keep 20 ns. At 100 ns their settling moved by up to 0.5 us (`signoff sim` of startup at tt and of ramp at ss_cold), and at 50 ns the start from EN moved by up to 0.4 us and the bypass step by up to 0.03 mV (`signoff sim` of startup at the three corners and both supply ends). The longest single run is one dac run of 7.1 min, which sets the least time of the whole run. A trim sample takes 48 s, a stab_buf sample 12 s and a mismatch sample 9 s. The trim search runs 20 samples at tt, not 30, to keep the whole run under 30 minutes.
+The run time varies from run to run on this machine. A second clean-clone run with the same benches and figures (commit 11295fa) took 31 min 58 s, with the spec group at 27 min 10 s and each bench 2 to 55 % slower than in the run above, and the run of commit 925b8a7, with modes at 20 ns and ripple_500k at 2 ns, took 33 min 36 s. The budget of 30 minutes therefore holds only on the faster runs. signoff starts the benches in the order of their rows, so the rows of trim_codes stand before those of the trim samples, whose short runs fill the end of the group. Benches that average a settled output (main, mismatch, iq, iq_off, load) step at 100 ns, which left their figures unchanged where it was checked (`signoff sim` of mismatch at tt, 898.71 mV at both 20 and 100 ns). ready_codes and modes step at 50 ns (modes moved by at most 0.39 us against 20 ns, reenable at tt, between the clean-clone runs of 925b8a7 and 597dc08), ripple_500k at 5 ns (the same peaks as at 2 ns within 0.03 uV at the three corners), and interrupt at 200 ns (under 0.2 us against 50 ns at ss_cold). startup and ramp keep 20 ns. At 100 ns their settling moved by up to 0.5 us (`signoff sim` of startup at tt and of ramp at ss_cold), and at 50 ns the start from EN moved by up to 0.4 us and the bypass step by up to 0.03 mV (`signoff sim` of startup at the three corners and both supply ends). The longest single run is one dac run of 7.1 min, which sets the least time of the whole run. A trim sample takes 48 s, a stab_buf sample 12 s and a mismatch sample 9 s. The trim search runs 20 samples at tt, not 30, to keep the whole run under 30 minutes.
 
 ## Layout
 
