@@ -70,6 +70,10 @@ def limit_text(row):
     return text + " (stretch)" * row.get("stretch", False)
 
 
+def figure_text(row, value):
+    return "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
+
+
 def verdict(row, value):
     if value is None:
         return "failed, no figure"
@@ -125,8 +129,7 @@ def interruptions(jobs):
             table.append((" ".join(corners + at), "every row", "none", "", "failed, no figure"))
         for where, row_name, value in judged:
             row = rows[row_name]
-            shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
-            table.append((where, row_name, shown, limit_text(row), verdict(row, value)))
+            table.append((where, row_name, figure_text(row, value), limit_text(row), verdict(row, value)))
     return table, commands, total
 
 
@@ -212,8 +215,7 @@ def sampled(bench, corner, temp, vdd, samples, jobs):
     table = [("row", "worst sample", "figure", "limit", "verdict")]
     for row in rows:
         number, value = worst_sample(row, runs)
-        shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
-        table.append((row["name"], str(number), shown, limit_text(row), verdict(row, value)))
+        table.append((row["name"], str(number), figure_text(row, value), limit_text(row), verdict(row, value)))
     title = f"{bench}, {samples} mismatch samples, {CORNERS[corner]}, {temp:g} C, {vdd:g} V ({corner})"
     lines = [title, "~" * len(title), "", "::", "", "    " + shlex.join(command), "",
              f"Wall time {seconds:.0f} s.", "", *simple_table(table), ""]
@@ -266,8 +268,8 @@ def main(argv=None):
             where = f"{corner} temp={float(temp)}" + (f" vdd={vdd}" if supplies else "")
             for row in rows:
                 value = figures.get((row["name"], where))
-                shown = "none" if value is None else f"{value:.4g} {row.get('unit', '')}".rstrip()
-                line = (row["figure"].split(".")[0], row["name"], shown, limit_text(row), verdict(row, value))
+                line = (row["figure"].split(".")[0], row["name"], figure_text(row, value), limit_text(row),
+                        verdict(row, value))
                 tables[corner, temp, vdd].append(line)
                 if line[-1] != "met":
                     misses.append((f"{corner}, {temp} C, {vdd} V", *line[1:]))
